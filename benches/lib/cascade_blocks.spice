@@ -1,0 +1,44 @@
+* ---------------------------------------------------------------------------
+* cascade_blocks.spice : channel blocks with a test source at stage 1
+* ---------------------------------------------------------------------------
+* The blocks are placed one by one so that the test source (vtestp, vtestn,
+* 1 V differential AC) stands in series between the buffer and stage 1.
+* The sensor is in place and the code is held at mid-scale (32).
+
+.include $ROOT/benches/lib/sipm.spice
+.include $ROOT/cells/ennlux_core.spice
+
+* supplies and references
+vsup    vdd_s   0       {vdd}
+rsup    vdd_s   vdd     0.5
+cdec    vdd     0       1n
+ibias   vdd     ibias   20u
+vvctrl  vctrl_s 0       1.8
+rvctrl  vctrl_s vctrl   1k
+vclk    clk     0       0
+
+* code 32
+vhi     hi      0       {vdd}
+rd0     0       d0      1k
+rd1     0       d1      1k
+rd2     0       d2      1k
+rd3     0       d3      1k
+rd4     0       d4      1k
+rd5     hi      d5      1k
+
+* sensor
+xsup    cathode 0       sipm_supply
+xsipm   cathode in      cell    sipm
+
+* blocks
+xbias   vdd 0 ibias vbn vbp ennlux_bias
+xrcg    vdd 0 in sigp sign vbn vbp gsig gsig gdum gdum ennlux_rcg
+vtestp  sigp    sigp_t  dc 0 ac 0.5
+vtestn  sign    sign_t  dc 0 ac -0.5
+xcore   vdd 0 sigp_t sign_t vctrl vbn d0 d1 d2 d3 d4 d5 casp casn ennlux_core
+xfol    vdd 0 casp casn outp outn vbn ennlux_follower
+xcmp    vdd 0 clk outp outn comp compb ennlux_strongarm
+clp     outp    0       0.5p
+cln     outn    0       0.5p
+cwsp    sigp    0       15f
+cwsn    sign    0       15f

@@ -1,0 +1,40 @@
+* ---------------------------------------------------------------------------
+* channel_static.spice : channel with a loaded code and no logic
+* ---------------------------------------------------------------------------
+* The bench adds the sensor's avalanches (node cathode, node cell) and its
+* own control section. The code is held at mid-scale (32) through 1 kohm.
+
+.include $ROOT/benches/lib/sipm.spice
+.include $ROOT/cells/ennlux_core.spice
+.include $ROOT/cells/ennlux_channel.spice
+
+* supplies and references
+vsup    vdd_s   0       {vdd}
+rsup    vdd_s   vdd     0.5
+cdec    vdd     0       1n
+ibias   vdd     ibias   20u
+vvctrl  vctrl_s 0       1.8
+rvctrl  vctrl_s vctrl   1k
+
+* clock and comparator held off
+vclk    clk_s   0       0
+rclk    clk_s   clk     50
+vcen    cen_s   0       0
+rcen    cen_s   comp_en 1k
+
+* code 32
+vhi     hi      0       {vdd}
+rd0     0       d0      1k
+rd1     0       d1      1k
+rd2     0       d2      1k
+rd3     0       d3      1k
+rd4     0       d4      1k
+rd5     hi      d5      1k
+
+* sensor
+xsup    cathode 0       sipm_supply
+xsipm   cathode in      cell    sipm
+
+xdut    vdd 0 in vctrl ibias clk clk_logic comp_en d0 d1 d2 d3 d4 d5 outp outn comp compb ennlux_channel
+clp     outp    0       0.5p
+cln     outn    0       0.5p

@@ -1,0 +1,48 @@
+* ---------------------------------------------------------------------------
+* ennlux_strongarm.spice : PMOS-input StrongARM comparator with NOR latch
+* ---------------------------------------------------------------------------
+
+.subckt ennlux_strongarm vdd vss clk inp inn q qb
+
+* clock inversion
+* The tail and the reset switches run from clkb, so the comparator fires
+* on the rising edge of clk and rests in reset while clk is held low.
+xinv    clk   vss   vss   vdd   vdd   clkb  sky130_fd_sc_hd__inv_2
+
+* tail switch
+xmtail  tail  clkb  vdd   vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58
+
+* input pair, 40 um2 each for 1 mV offset sigma
+xmip    dp    inp   tail  vdd sky130_fd_pr__pfet_01v8 w=40 l=1    ad=11.6  as=11.6  pd=80.58 ps=80.58
+xmin    dn    inn   tail  vdd sky130_fd_pr__pfet_01v8 w=40 l=1    ad=11.6  as=11.6  pd=80.58 ps=80.58
+
+* cross-coupled PMOS, short for speed at ss_cold
+xmpp    outp  outn  dp    vdd sky130_fd_pr__pfet_01v8 w=6  l=0.3  ad=1.74  as=1.74  pd=12.58 ps=12.58
+xmpn    outn  outp  dn    vdd sky130_fd_pr__pfet_01v8 w=6  l=0.3  ad=1.74  as=1.74  pd=12.58 ps=12.58
+
+* cross-coupled NMOS
+xmnp    outp  outn  vss   vss sky130_fd_pr__nfet_01v8 w=3  l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
+xmnn    outn  outp  vss   vss sky130_fd_pr__nfet_01v8 w=3  l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
+
+* reset to vss
+xmrdp   dp    clkb  vss   vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmrdn   dn    clkb  vss   vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmrop   outp  clkb  vss   vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmron   outn  clkb  vss   vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* NOR SR latch
+* Both regeneration nodes are low in reset, which is the hold state of a
+* NOR latch. With inp above inn, outn rises and drives q high.
+xnorq   outp  qb    vss   vss   vdd   vdd   q     sky130_fd_sc_hd__nor2_1
+xnorqb  outn  q     vss   vss   vdd   vdd   qb    sky130_fd_sc_hd__nor2_1
+
+* wire
+cwclkb  clkb  vss   5f
+cwtail  tail  vss   3f
+cwdp    dp    vss   2f
+cwdn    dn    vss   2f
+cwop    outp  vss   3f
+cwon    outn  vss   3f
+cwq     q     vss   3f
+cwqb    qb    vss   3f
+.ends ennlux_strongarm

@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# gen_dac.py : writes ennlux_dac.spice, the unit-array trim DAC
+# ---------------------------------------------------------------------------
+import sys
+
+BITS = 6
+DUMMIES = 2
+
+UNIT = "sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58"
+
+
+def switch(width):
+    area = 0.29 * width
+    return (f"sky130_fd_pr__nfet_01v8 w={width:<4g} l=0.15 "
+            f"ad={area:.3g} as={area:.3g} pd={2 * (width + 0.29):.3g} ps={2 * (width + 0.29):.3g}")
+
+
+def main(path):
+    lines = [
+        "* ---------------------------------------------------------------------------",
+        "* ennlux_dac.spice : 6-bit trim DAC, written by gen_dac.py",
+        "* ---------------------------------------------------------------------------",
+        "* Unit sources of 1 uA (W/L = 1/5 against the 4/1 reference) are separate",
+        "* instances so that each draws its own mismatch. Bit k steers 2^k units to",
+        "* ioutp when dk is high, so a higher code pulls the positive side down.",
+        "",
+        ".subckt ennlux_dac vdd vss d0 d1 d2 d3 d4 d5 ioutp ioutn vbn",
+    ]
+
+    lines += ["", "* bit drivers"]
+    for bit in range(BITS):
+        lines.append(f"xinvn{bit}  d{bit}   vss vss vdd vdd nb{bit} sky130_fd_sc_hd__inv_1")
+        lines.append(f"xinvp{bit}  nb{bit}  vss vss vdd vdd pb{bit} sky130_fd_sc_hd__inv_1")
+
+    lines += ["", "* steering switches, sized with the group current"]
+    for bit in range(BITS):
+        width = 0.42 * 2 ** (bit // 2)
+        lines.append(f"xswp{bit}   ioutp pb{bit} unit{bit} vss {switch(width)}")
+        lines.append(f"xswn{bit}   ioutn nb{bit} unit{bit} vss {switch(width)}")
+
+    lines += ["", "* unit sources, 1 uA each"]
+    for bit in range(BITS):
+        for index in range(2 ** bit):
+            lines.append(f"xu{bit}_{index:<3d} unit{bit} vbn vss vss {UNIT}")
+
+    lines += ["", "* dummies at the array ends"]
+    for index in range(DUMMIES):
+        lines.append(f"xdum{index}    vss   vss vss vss {UNIT}")
+
+    lines += ["", "* wire"]
+    for bit in range(BITS):
+        lines.append(f"cwu{bit}    unit{bit} vss {2 + 2 * bit}f")
+    lines.append("cwop    ioutp vss 15f")
+    lines.append("cwon    ioutn vss 15f")
+    lines.append(".ends ennlux_dac")
+
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "cells/ennlux_dac.spice")

@@ -1,0 +1,1 @@
+"""Measurements on Ennlux bench output."""
