@@ -10,22 +10,22 @@ ennlux noise: output noise and the single-photoelectron peak
 * ---------------------------------------------------------------------------
 xaval   cathode cell    sipm_avalanche t0=50n
 
+* reference source for .noise, which only the output noise is read from
+vnref   nref    0       dc 0 ac 1
+rnref   nref    0       1k
+
 * ---------------------------------------------------------------------------
 * control
 * ---------------------------------------------------------------------------
-* The default solver is kept because KLU breaks .noise. Output noise is
-* integrated from 10 kHz to 10 GHz, which holds the whole channel band.
+* The default solver is kept because KLU breaks .noise. The spectrum runs
+* from 10 kHz to 10 GHz, which holds the whole channel band.
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(outp, outn) vvctrl dec 20 1e4 1e10
-setplot noise2
-let noise_rms = onoise_total + 0
+noise v(outp, outn) vnref dec 20 1e4 1e10
 setplot noise1
 let density = onoise_spectrum
-wrdata noise_spectrum.txt density
-let total = noise_rms + 0*density
-wrdata noise_total.txt total
+wrdata noise.txt density
 
 save outp outn
 tran 20p 150n

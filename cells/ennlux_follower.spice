@@ -5,9 +5,10 @@
 .subckt ennlux_follower vdd vss inp inn outp outn vbn
 
 * followers, gm 6 mS for the 0.5 pF pole
-* The width keeps Vgs low, so the outputs stay above 0.35 V at ss_cold.
-xmfp    vdd   inp   outp  vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmfn    vdd   inn   outn  vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* L = 0.25 raises Vgs enough to hold the outputs under 0.9 V at ff_hot,
+* where the stage outputs sit highest.
+xmfp    vdd   inp   outp  vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmfn    vdd   inn   outn  vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * sinks, 0.4 mA a side from vbn
 xmsp    outp  vbn   vss   vss sky130_fd_pr__nfet_01v8 w=80 l=1    ad=23.2 as=23.2 pd=160.58 ps=160.58

@@ -1,0 +1,72 @@
+# ---------------------------------------------------------------------------
+# test_ac.py : bandwidth and gain steps
+# ---------------------------------------------------------------------------
+import math
+
+import pytest
+
+from ennlux_meas import ac
+from ennlux_meas.io import MeasurementError
+
+FREQUENCY = [10 ** (6 + step / 20) for step in range(81)]
+
+
+def single_pole(corner, gain=1.0):
+    return [gain / math.sqrt(1 + (f / corner) ** 2) for f in FREQUENCY]
+
+
+def test_single_pole_bandwidth():
+    assert ac.bandwidth(FREQUENCY, single_pole(230e6)) == pytest.approx(230e6, rel=0.01)
+
+
+def test_bandwidth_relative_to_low_frequency_gain_in_db():
+    magnitude = [20 * math.log10(m) for m in single_pole(230e6, gain=10)]
+    assert ac.bandwidth(FREQUENCY, magnitude, db=True) == pytest.approx(230e6, rel=0.01)
+
+
+def test_response_that_never_falls_fails():
+    with pytest.raises(MeasurementError):
+        ac.bandwidth(FREQUENCY, single_pole(1e12))
+
+
+@pytest.mark.parametrize("frequency, magnitude", [
+    (FREQUENCY[::-1], single_pole(230e6)),
+    (FREQUENCY, single_pole(230e6)[:-1]),
+    (FREQUENCY, [-1.0] + single_pole(230e6)[1:]),
+    (FREQUENCY, single_pole(230e6)[:-1] + [math.nan]),
+    (FREQUENCY, ["x"] + single_pole(230e6)[1:]),
+])
+def test_garbled_table_fails(frequency, magnitude):
+    with pytest.raises(MeasurementError):
+        ac.bandwidth(frequency, magnitude)
+
+
+def ramp():
+    return [(0.8 + step * 0.05, -6 + 26 * step * 0.05) for step in range(21)]
+
+
+def test_span_and_step():
+    span, smallest = ac.gain_steps(reversed(ramp()))
+    assert span == pytest.approx(26.0, abs=1e-9)
+    assert smallest == pytest.approx(1.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("index", [1, 20])
+def test_dip_gives_negative_step_at_either_end(index):
+    points = ramp()
+    points[index] = (points[index][0], points[index - 1][1] - 0.5)
+    span, smallest = ac.gain_steps(points)
+    assert smallest == pytest.approx(-0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("points", [
+    ramp()[:-1],
+    ramp()[1:],
+    ramp() + [(1.8, 20.0)],
+    ramp() + [(1.01, math.nan)],
+    ramp() + [(1.0,)],
+    [(0.8, 1.0)],
+])
+def test_missing_or_garbled_points_fail(points):
+    with pytest.raises(MeasurementError):
+        ac.gain_steps(points)
