@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 import math
 
+import numpy as np
+
 from ennlux_meas.io import MeasurementError
 
 HALF_POWER_DB = 10 * math.log10(0.5)
@@ -73,3 +75,17 @@ def _numbers(values, name):
     if not all(math.isfinite(v) for v in values):
         raise MeasurementError(f"{name} holds a value that is not finite")
     return values
+
+
+def noise_rms(frequency, density):
+    """rms from a noise density in V/rtHz, integrated over the whole table."""
+    frequency = np.asarray(_numbers(frequency, "frequency"))
+    density = np.asarray(_numbers(density, "density"))
+    if len(frequency) != len(density) or len(frequency) < 2:
+        raise MeasurementError("frequency and density must be equal lists of two points or more")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency must be positive and rise strictly")
+    if np.any(density < 0):
+        raise MeasurementError("a noise density cannot be negative")
+    power = density ** 2
+    return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))

@@ -63,7 +63,7 @@ def figures(outputs, trip_mv, searched):
     return {
         "best_code":      best,
         "code_error_lsb": abs(searched - best),
-        "offset_mv":      abs(outputs[searched] - trip_mv),
+        "offset_mv":      abs(outputs[searched]),
         "untrimmed_mv":   untrimmed,
         "half_range_mv":  half_range,
         "untrimmed_fs":   untrimmed / half_range,

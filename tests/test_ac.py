@@ -70,3 +70,28 @@ def test_dip_gives_negative_step_at_either_end(index):
 def test_missing_or_garbled_points_fail(points):
     with pytest.raises(MeasurementError):
         ac.gain_steps(points)
+
+
+def test_noise_rms_white_known_answer():
+    # 10 nV/rtHz over 100 MHz is 100 uV rms
+    frequency = [1e3 + index * 1e6 for index in range(101)]
+    density = [10e-9] * len(frequency)
+    assert ac.noise_rms(frequency, density) == pytest.approx(10e-9 * (100e6) ** 0.5, rel=1e-9)
+
+
+def test_noise_rms_weights_the_wide_band():
+    # the same density over a 4x wider band gives twice the rms
+    narrow = ac.noise_rms([1e6, 2e6], [1e-9, 1e-9])
+    wide = ac.noise_rms([1e6, 5e6], [1e-9, 1e-9])
+    assert wide == pytest.approx(2 * narrow)
+
+
+@pytest.mark.parametrize("frequency, density", [
+    ([1e6], [1e-9]),
+    ([2e6, 1e6], [1e-9, 1e-9]),
+    ([1e6, 2e6], [1e-9, -1e-9]),
+    ([1e6, 2e6], [1e-9, float("nan")]),
+])
+def test_noise_rms_garbled_fails(frequency, density):
+    with pytest.raises(MeasurementError):
+        ac.noise_rms(frequency, density)

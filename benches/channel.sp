@@ -1,0 +1,87 @@
+ennlux channel: power-up, offset search with dark pulses, pulse train, idle power
+* ---------------------------------------------------------------------------
+* include
+* ---------------------------------------------------------------------------
+.include $ROOT/benches/lib/sipm.spice
+.include $ROOT/benches/lib/sar.spice
+.include $ROOT/cells/ennlux_core.spice
+.include $ROOT/cells/ennlux_channel.spice
+
+* ---------------------------------------------------------------------------
+* options
+* ---------------------------------------------------------------------------
+.option num_threads=1
+
+* ---------------------------------------------------------------------------
+* parameters
+* ---------------------------------------------------------------------------
+* Clock edges fall at 1.2 us + k 20 ns. rst_n is released at 4.11 us, 3 us
+* after vdd is valid, so the first trial code is applied at 4.74 us and the
+* comparator fires for the MSB at 4.78, 4.84 and 4.90 us and for the LSB at
+* 5.68, 5.74 and 5.80 us. The first search ends at 5.82 us. A second search
+* without dark pulses, released at 8.11 us, ends at 9.82 us.
+.param ioffset = 6u
+
+* ---------------------------------------------------------------------------
+* sources
+* ---------------------------------------------------------------------------
+vsup    vdd_s   0       pwl(0 0 0.1u 0 1.1u {vdd})
+rsup    vdd_s   vdd     0.5
+cdec    vdd     0       1n
+ibias   vdd     ibias   pwl(0 0 0.1u 0 1.1u 20u)
+vvctrl  vctrl_s 0       1.8
+rvctrl  vctrl_s vctrl   1k
+vclk    clk_s   0       pulse(0 {vdd} 1.2u 100p 100p 9.9n 20n)
+rclk    clk_s   clk     50
+vrst    rst_s   0       pwl(0 0 4.11u 0 4.111u {vdd} 8.0u {vdd} 8.001u 0 8.11u 0 8.111u {vdd})
+rrst    rst_s   rst_n   1k
+vload   load    0       0
+vci     ci      0       0
+
+* Input offset current, about -90 mV at the outputs, so that a dark pulse
+* on a wrongly kept bit would leave a large residual
+ioff    in      0       {ioffset}
+
+* sensor with dark pulses 10 ns before the MSB's and the LSB's last firing
+xsup    cathode 0       sipm_supply
+xsipm   cathode in      cell    sipm
+xdmsb   cathode cell    sipm_avalanche t0=4.89u
+xdlsb   cathode cell    sipm_avalanche t0=5.79u
+
+* ten pulses after the search
+xp0     cathode cell    sipm_avalanche t0=6.0u
+xp1     cathode cell    sipm_avalanche t0=6.2u
+xp2     cathode cell    sipm_avalanche t0=6.4u
+xp3     cathode cell    sipm_avalanche t0=6.6u
+xp4     cathode cell    sipm_avalanche t0=6.8u
+xp5     cathode cell    sipm_avalanche t0=7.0u
+xp6     cathode cell    sipm_avalanche t0=7.2u
+xp7     cathode cell    sipm_avalanche t0=7.4u
+xp8     cathode cell    sipm_avalanche t0=7.6u
+xp9     cathode cell    sipm_avalanche t0=7.8u
+
+* ---------------------------------------------------------------------------
+* DUT
+* ---------------------------------------------------------------------------
+xdut    vdd 0 in vctrl ibias clk clk_logic comp_en d0 d1 d2 d3 d4 d5 outp outn comp compb ennlux_channel
+clp     outp    0       0.5p
+cln     outn    0       0.5p
+
+xlogic  vdd 0 clk_logic rst_n comp load ci ci ci ci ci ci d0 d1 d2 d3 d4 d5 comp_en done
++       ennlux_sar_logic supply={vdd}
+xdone   done 0 0 vdd vdd done_b sky130_fd_sc_hd__inv_1
+
+* ---------------------------------------------------------------------------
+* control
+* ---------------------------------------------------------------------------
+.control
+set wr_singlescale
+set wr_vecnames
+save vdd outp outn in d0 d1 d2 d3 d4 d5 done comp_en vsup#branch xdut.sigp xdut.sign
+tran 0.5n 9.9u
+let vdiff = v(outp) - v(outn)
+let power = -v(vdd)*i(vsup)
+let supply = v(vdd)
+wrdata channel.txt vdiff supply power in d0 d1 d2 d3 d4 d5 done comp_en
+.endc
+.end

@@ -1,0 +1,78 @@
+ennlux trim: offset search, comparator trip point and forced codes
+* ---------------------------------------------------------------------------
+* include
+* ---------------------------------------------------------------------------
+.include $ROOT/benches/lib/sipm.spice
+.include $ROOT/benches/lib/sar.spice
+.include $ROOT/cells/ennlux_core.spice
+.include $ROOT/cells/ennlux_channel.spice
+
+* ---------------------------------------------------------------------------
+* options
+* ---------------------------------------------------------------------------
+.option num_threads=1
+
+* ---------------------------------------------------------------------------
+* sources
+* ---------------------------------------------------------------------------
+* Clock edges rise at 0.1 us + k 20 ns and the run starts from the operating
+* point, with the sensor charged. The search is released at 0.21 us, its first
+* trial code is applied at 0.84 us and it ends at 1.92 us. From 2.01 us to
+* 3.5 us the comparator keeps firing (test_en) while a slow input current
+* sweeps the outputs through its trip point around the searched code. From
+* 3.51 us every code is forced in turn through load and code_in, one every
+* 40 ns, from 0 to 63.
+vsup    vdd_s   0       {vdd}
+rsup    vdd_s   vdd     0.5
+cdec    vdd     0       1n
+ibias   vdd     ibias   20u
+vvctrl  vctrl_s 0       1.8
+rvctrl  vctrl_s vctrl   1k
+vclk    clk_s   0       pulse(0 {vdd} 0.1u 100p 100p 9.9n 20n)
+rclk    clk_s   clk     50
+vrst    rst_s   0       pwl(0 0 0.21u 0 0.211u {vdd})
+rrst    rst_s   rst_n   1k
+vtest   test_s  0       pwl(0 0 2.005u 0 2.006u {vdd})
+rtest   test_s  test_en 1k
+vload   load_s  0       pwl(0 0 3.51u 0 3.511u {vdd})
+rload   load_s  load    1k
+vci0    ci0     0       pulse(0 {vdd} 3.55u 100p 100p 39.9n 80n)
+vci1    ci1     0       pulse(0 {vdd} 3.59u 100p 100p 79.9n 160n)
+vci2    ci2     0       pulse(0 {vdd} 3.67u 100p 100p 159.9n 320n)
+vci3    ci3     0       pulse(0 {vdd} 3.83u 100p 100p 319.9n 640n)
+vci4    ci4     0       pulse(0 {vdd} 4.15u 100p 100p 639.9n 1280n)
+vci5    ci5     0       pulse(0 {vdd} 4.79u 100p 100p 1279.9n 2560n)
+
+* trip sweep, about +-20 mV at the outputs
+itrip   in      0       pwl(0 0 2.01u 0 2.02u 1.2u 3.5u -1.2u 3.51u 0)
+
+xsup    cathode 0       sipm_supply
+xsipm   cathode in      cell    sipm
+
+* ---------------------------------------------------------------------------
+* DUT
+* ---------------------------------------------------------------------------
+xdut    vdd 0 in vctrl ibias clk clk_logic comp_en d0 d1 d2 d3 d4 d5 outp outn comp compb ennlux_channel
+clp     outp    0       0.5p
+cln     outn    0       0.5p
+
+xlogic  vdd 0 clk_logic rst_n comp load ci0 ci1 ci2 ci3 ci4 ci5 d0 d1 d2 d3 d4 d5 search_en done
++       ennlux_sar_logic supply={vdd}
+xdone   done 0 0 vdd vdd done_b sky130_fd_sc_hd__inv_1
+
+* the comparator keeps firing after the search while test_en is high
+xtest   search_en test_en 0 0 vdd vdd comp_en sky130_fd_sc_hd__or2_1
+
+* ---------------------------------------------------------------------------
+* control
+* ---------------------------------------------------------------------------
+.control
+set wr_singlescale
+set wr_vecnames
+save vdd outp outn comp clk_logic d0 d1 d2 d3 d4 d5 done
+tran 0.5n 6.1u
+let vdiff = v(outp) - v(outn)
+let supply = v(vdd)
+wrdata trim.txt vdiff supply comp clk_logic d0 d1 d2 d3 d4 d5 done
+.endc
+.end

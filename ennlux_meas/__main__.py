@@ -1,0 +1,184 @@
+# ---------------------------------------------------------------------------
+# __main__.py : figures of each bench from its run folder
+# ---------------------------------------------------------------------------
+import math
+import os
+import sys
+from pathlib import Path
+
+from ennlux_meas import ac, pulse, search, trim as trim_figures
+from ennlux_meas.io import MeasurementError, print_figure, read_wrdata
+
+# ---------------------------------------------------------------------------
+# Timing of the decks
+# ---------------------------------------------------------------------------
+CLOCK          = 20e-9
+SPE_ONSET      = 50e-9
+TRAIN_FIRST    = 100e-9
+TRAIN_SPACING  = 200e-9
+TRAIN_PULSES   = 10
+PEAK_SPAN      = 60e-9
+
+# trim: search, trip sweep, forced codes
+TRIM_START     = 0.84e-6
+TRIM_DONE      = 1.95e-6
+TRIM_SWEEP     = (2.02e-6, 3.50e-6)
+TRIM_FORCED    = 3.5585e-6
+TRIM_SLOT      = 40e-9
+TRIM_FORCED_FIRE = 3.54e-6
+DECISION_DELAY = 10e-9
+
+# channel: first search with dark pulses, train, second search without
+CHANNEL_VALID     = 1.1e-6
+CHANNEL_RELEASE   = 4.11e-6
+CHANNEL_CODE      = 5.85e-6
+CHANNEL_IDLE      = (5.89e-6, 5.99e-6)
+CHANNEL_TRAIN     = 6.0e-6
+CHANNEL_REFERENCE = 9.85e-6
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def spe_peak_mv(path):
+    data = read_wrdata(path, ["time", "vdiff"])
+    window = (SPE_ONSET - 10e-9, SPE_ONSET - 1e-9)
+    return 1e3 * pulse.peak(data["time"], data["vdiff"], window, (SPE_ONSET, SPE_ONSET + PEAK_SPAN))
+
+
+def spe(folder):
+    print_figure("peak_mv", spe_peak_mv(folder / "spe.txt"))
+
+
+def cascade(folder):
+    data = read_wrdata(folder / "cascade.txt", ["frequency", "gain"])
+    print_figure("bw_mhz", ac.bandwidth(data["frequency"], data["gain"]) / 1e6)
+    print_figure("gain_db", 20 * math.log10(data["gain"][0]))
+
+
+def gain(folder):
+    data = read_wrdata(folder / "gain.txt", ["vctrl_v", "gain_db"])
+    span, step = ac.gain_steps(list(zip(data["vctrl_v"], data["gain_db"])))
+    print_figure("span_db", span)
+    print_figure("min_step_db", step)
+
+
+def baseline(folder):
+    data = read_wrdata(folder / "baseline.txt", ["time", "vdiff"])
+    onsets = [TRAIN_FIRST + index * TRAIN_SPACING for index in range(TRAIN_PULSES)]
+    print_figure("shift_mv", 1e3 * pulse.baseline_shift(data["time"], data["vdiff"], onsets))
+    print_figure("min_peak_mv", 1e3 * pulse.min_peak(data["time"], data["vdiff"], onsets))
+
+
+def noise(folder):
+    data = read_wrdata(folder / "noise.txt", ["frequency", "density"])
+    rms = ac.noise_rms(data["frequency"], data["density"])
+    peak = spe_peak_mv(folder / "spe.txt") / 1e3
+    print_figure("out_rms_mv", 1e3 * rms)
+    print_figure("spe_snr", peak / rms)
+
+
+def bit_names():
+    return [f"d{bit}" for bit in range(search.BITS)]
+
+
+def trim(folder):
+    names = ["time", "vdiff", "supply", "comp"] + bit_names()
+    data = read_wrdata(folder / "trim.txt", names)
+    time, supply = data["time"], data["supply"]
+    code = search.codes(supply, [data[name] for name in bit_names()])
+    searched = search.code_at(time, code, TRIM_DONE)
+
+    # forced codes, read just before each slot ends
+    outputs = {}
+    for slot in range(64):
+        instant = TRIM_FORCED + slot * TRIM_SLOT
+        held = search.code_at(time, code, instant)
+        if held != slot:
+            raise MeasurementError(f"code {held} is held where {slot} was forced")
+        outputs[slot] = 1e3 * search.value_at(time, data["vdiff"], instant)
+
+    # trip point from the sweep around the searched code, else from the forced codes
+    edges = [TRIM_SWEEP[0] + index * CLOCK
+             for index in range(round((TRIM_SWEEP[1] - TRIM_SWEEP[0]) / CLOCK) + 1)]
+    values = [1e3 * search.value_at(time, data["vdiff"], edge) for edge in edges]
+    high = search.decisions(time, data["comp"], supply, [edge + DECISION_DELAY for edge in edges])
+    try:
+        trip_mv = search.trip_point(values, high)
+    except MeasurementError:
+        fires = [TRIM_FORCED_FIRE + slot * TRIM_SLOT for slot in range(64)]
+        high = search.decisions(time, data["comp"], supply, [fire + DECISION_DELAY for fire in fires])
+        trip_mv = search.trip_point([outputs[slot] for slot in range(64)], high)
+        print("note: the trip point lies outside the sweep and is taken from the forced codes")
+
+    result = trim_figures.figures(outputs, trip_mv, searched)
+    changes = search.change_times(time, code)
+    print_figure("searched_code", searched)
+    print_figure("best_code", result["best_code"])
+    print_figure("trip_mv", trip_mv)
+    print_figure("code_error_lsb", result["code_error_lsb"])
+    print_figure("offset_mv", result["offset_mv"])
+    print_figure("untrimmed_mv", result["untrimmed_mv"])
+    print_figure("half_range_mv", result["half_range_mv"])
+    print_figure("untrimmed_fs", result["untrimmed_fs"])
+    print_figure("settle_clocks", trim_figures.settle_clocks(
+        [change for change in changes if change < TRIM_DONE], TRIM_START))
+
+
+def channel(folder):
+    names = ["time", "vdiff", "supply", "power", "in"] + bit_names()
+    data = read_wrdata(folder / "channel.txt", names)
+
+    # codes are read once the supply is valid
+    first = next((index for index, t in enumerate(data["time"]) if t >= CHANNEL_VALID), None)
+    if first is None:
+        raise MeasurementError("the run ends before the supply is valid")
+    data = {name: values[first:] for name, values in data.items()}
+    time = data["time"]
+    code = search.codes(data["supply"], [data[name] for name in bit_names()])
+    searched = search.code_at(time, code, CHANNEL_CODE)
+    reference = search.code_at(time, code, CHANNEL_REFERENCE)
+
+    onsets = [CHANNEL_TRAIN + index * TRAIN_SPACING for index in range(TRAIN_PULSES)]
+    idle_mw = 1e3 * pulse.mean(time, data["power"], *CHANNEL_IDLE)
+    anode_mv = 1e3 * abs(search.value_at(time, data["in"], CHANNEL_RELEASE)
+                         - search.value_at(time, data["in"], CHANNEL_REFERENCE))
+
+    print_figure("min_peak_mv", 1e3 * pulse.min_peak(time, data["vdiff"], onsets))
+    print_figure("power_mw", idle_mw)
+    print_figure("searched_code", searched)
+    print_figure("reference_code", reference)
+    print_figure("dark_code_error_lsb", abs(searched - reference))
+    print_figure("anode_drift_mv", anode_mv)
+    print_figure("trimmed_mv", 1e3 * search.value_at(time, data["vdiff"], CHANNEL_CODE))
+
+
+BENCHES = {
+    "spe":      spe,
+    "cascade":  cascade,
+    "gain":     gain,
+    "baseline": baseline,
+    "noise":    noise,
+    "trim":     trim,
+    "channel":  channel,
+}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m ennlux_meas {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]](run_folder())
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
