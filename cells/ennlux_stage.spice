@@ -7,9 +7,9 @@
 
 .subckt ennlux_stage vdd vss inp inn outp outn vctrl vbn
 
-* loads
-xrlp    vdd   outp  vss       sky130_fd_pr__res_high_po_1p41 l=1.9
-xrln    vdd   outn  vss       sky130_fd_pr__res_high_po_1p41 l=1.9
+* loads, wide res_high_po because narrow heads mismatch
+xrlp    vdd   outp  vss       sky130_fd_pr__res_high_po_5p73 l=11.35
+xrln    vdd   outn  vss       sky130_fd_pr__res_high_po_5p73 l=11.35
 
 * input pair, area for 1.5 mV offset sigma
 xm1     outn  inp   srcp  vss sky130_fd_pr__nfet_01v8 w=32 l=0.3  ad=9.28 as=9.28 pd=64.58 ps=64.58
