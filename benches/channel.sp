@@ -42,11 +42,13 @@ vci     ci      0       0
 * on a wrongly kept bit would leave a large residual
 ioff    in      0       {ioffset}
 
-* sensor with dark pulses 10 ns before the MSB's and the LSB's last firing
+* Dark pulses peak at the outputs 3.5 ns after onset and are gone 20 ns
+* later, so each is started 3.5 ns before the comparator's last firing for
+* the MSB and for the LSB, to be at its peak when that comparison is made.
 xsup    cathode 0       sipm_supply
 xsipm   cathode in      cell    sipm
-xdmsb   cathode cell    sipm_avalanche t0=4.89u
-xdlsb   cathode cell    sipm_avalanche t0=5.79u
+xdmsb   cathode cell    sipm_avalanche t0=4.8965u
+xdlsb   cathode cell    sipm_avalanche t0=5.7965u
 
 * ten pulses after the search
 xp0     cathode cell    sipm_avalanche t0=6.0u
