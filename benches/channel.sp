@@ -15,12 +15,13 @@ ennlux channel: power-up, offset search with dark pulses, pulse train, idle powe
 * ---------------------------------------------------------------------------
 * parameters
 * ---------------------------------------------------------------------------
-* Clock edges fall at 1.2 us + k 20 ns. rst_n is released at 4.11 us, 3 us
+* Clock edges rise at 1.2 us + k 20 ns. rst_n is released at 4.11 us, 3 us
 * after vdd is valid, so the first trial code is applied at 4.74 us and the
-* comparator fires for the MSB at 4.78, 4.84 and 4.90 us and for the LSB at
-* 5.68, 5.74 and 5.80 us. The first search ends at 5.82 us. A second search
-* without dark pulses, released at 8.11 us, ends at 9.82 us.
-.param ioffset = 6u
+* comparator fires for the MSB at 4.80, 4.86 and 4.92 us and for the LSB at
+* 5.80, 5.86 and 5.92 us. The first search ends at 5.94 us. Ten pulses
+* follow from 6.2 us, and a second search without dark pulses, released at
+* 8.41 us, ends at 10.24 us.
+.param ioffset = 3u
 
 * ---------------------------------------------------------------------------
 * sources
@@ -33,34 +34,36 @@ vvctrl  vctrl_s 0       1.8
 rvctrl  vctrl_s vctrl   1k
 vclk    clk_s   0       pulse(0 {vdd} 1.2u 100p 100p 9.9n 20n)
 rclk    clk_s   clk     50
-vrst    rst_s   0       pwl(0 0 4.11u 0 4.111u {vdd} 8.0u {vdd} 8.001u 0 8.11u 0 8.111u {vdd})
+vrst    rst_s   0       pwl(0 0 4.11u 0 4.111u {vdd} 8.31u {vdd} 8.311u 0 8.41u 0 8.411u {vdd})
 rrst    rst_s   rst_n   1k
 vload   load    0       0
 vci     ci      0       0
 
-* Input offset current, about -90 mV at the outputs, so that a dark pulse
-* on a wrongly kept bit would leave a large residual
+* Input offset current, about -45 mV at the outputs at tt. A dark pulse
+* reaches about 100 mV at the comparator's filtered inputs, so a search that
+* kept a bit on one high comparison would keep the MSB and end 6 LSB or more
+* from the code found without pulses.
 ioff    in      0       {ioffset}
 
-* Dark pulses peak at the outputs 3.5 ns after onset and are gone 20 ns
-* later, so each is started 3.5 ns before the comparator's last firing for
-* the MSB and for the LSB, to be at its peak when that comparison is made.
+* Dark pulses peak at the comparator's filtered inputs 10 ns after onset,
+* so each starts 10 ns before the comparator's last firing for the MSB and
+* for the LSB.
 xsup    cathode 0       sipm_supply
 xsipm   cathode in      cell    sipm
-xdmsb   cathode cell    sipm_avalanche t0=4.8965u
-xdlsb   cathode cell    sipm_avalanche t0=5.7965u
+xdmsb   cathode cell    sipm_avalanche t0=4.91u
+xdlsb   cathode cell    sipm_avalanche t0=5.91u
 
 * ten pulses after the search
-xp0     cathode cell    sipm_avalanche t0=6.0u
-xp1     cathode cell    sipm_avalanche t0=6.2u
-xp2     cathode cell    sipm_avalanche t0=6.4u
-xp3     cathode cell    sipm_avalanche t0=6.6u
-xp4     cathode cell    sipm_avalanche t0=6.8u
-xp5     cathode cell    sipm_avalanche t0=7.0u
-xp6     cathode cell    sipm_avalanche t0=7.2u
-xp7     cathode cell    sipm_avalanche t0=7.4u
-xp8     cathode cell    sipm_avalanche t0=7.6u
-xp9     cathode cell    sipm_avalanche t0=7.8u
+xp0     cathode cell    sipm_avalanche t0=6.2u
+xp1     cathode cell    sipm_avalanche t0=6.4u
+xp2     cathode cell    sipm_avalanche t0=6.6u
+xp3     cathode cell    sipm_avalanche t0=6.8u
+xp4     cathode cell    sipm_avalanche t0=7.0u
+xp5     cathode cell    sipm_avalanche t0=7.2u
+xp6     cathode cell    sipm_avalanche t0=7.4u
+xp7     cathode cell    sipm_avalanche t0=7.6u
+xp8     cathode cell    sipm_avalanche t0=7.8u
+xp9     cathode cell    sipm_avalanche t0=8.0u
 
 * ---------------------------------------------------------------------------
 * DUT
@@ -80,7 +83,7 @@ xdone   done 0 0 vdd vdd done_b sky130_fd_sc_hd__inv_1
 set wr_singlescale
 set wr_vecnames
 save vdd outp outn in d0 d1 d2 d3 d4 d5 done comp_en vsup#branch xdut.sigp xdut.sign
-tran 0.5n 9.9u
+tran 0.5n 10.3u
 let vdiff = v(outp) - v(outn)
 let power = -v(vdd)*i(vsup)
 let supply = v(vdd)

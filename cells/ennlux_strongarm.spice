@@ -4,6 +4,15 @@
 
 .subckt ennlux_strongarm vdd vss clk inp inn q qb
 
+* input filter, 15 ns with the pair's gates
+* It holds the channel's noise at the decision to about 0.3 LSB rms and keeps
+* the kickback off the outputs. The logic waits four time constants after
+* each trial code before the first firing.
+xrfp    inp   filtp vss       sky130_fd_pr__res_high_po_0p35 l=20
+xrfn    inn   filtn vss       sky130_fd_pr__res_high_po_0p35 l=20
+xcfp    filtp vss             sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcfn    filtn vss             sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
 * clock inversion
 * The tail and the reset switches run from clkb, so the comparator fires
 * on the rising edge of clk and rests in reset while clk is held low.
@@ -13,8 +22,8 @@ xinv    clk   vss   vss   vdd   vdd   clkb  sky130_fd_sc_hd__inv_2
 xmtail  tail  clkb  vdd   vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 * input pair, 40 um2 each for 1 mV offset sigma
-xmip    dp    inp   tail  vdd sky130_fd_pr__pfet_01v8 w=40 l=1    ad=11.6  as=11.6  pd=80.58 ps=80.58
-xmin    dn    inn   tail  vdd sky130_fd_pr__pfet_01v8 w=40 l=1    ad=11.6  as=11.6  pd=80.58 ps=80.58
+xmip    dp    filtp tail  vdd sky130_fd_pr__pfet_01v8 w=40 l=1    ad=11.6  as=11.6  pd=80.58 ps=80.58
+xmin    dn    filtn tail  vdd sky130_fd_pr__pfet_01v8 w=40 l=1    ad=11.6  as=11.6  pd=80.58 ps=80.58
 
 * cross-coupled PMOS, short for speed at ss_cold
 xmpp    outp  outn  dp    vdd sky130_fd_pr__pfet_01v8 w=6  l=0.3  ad=1.74  as=1.74  pd=12.58 ps=12.58

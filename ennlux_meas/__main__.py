@@ -21,20 +21,20 @@ PEAK_SPAN      = 60e-9
 
 # trim: search, trip sweep, forced codes
 TRIM_START     = 0.84e-6
-TRIM_DONE      = 1.95e-6
-TRIM_SWEEP     = (2.02e-6, 3.50e-6)
-TRIM_FORCED    = 3.5585e-6
+TRIM_DONE      = 2.07e-6
+TRIM_SWEEP     = (2.10e-6, 3.58e-6)
+TRIM_FORCED    = 3.6385e-6
 TRIM_SLOT      = 40e-9
-TRIM_FORCED_FIRE = 3.54e-6
+TRIM_FORCED_FIRE = 3.62e-6
 DECISION_DELAY = 10e-9
 
 # channel: first search with dark pulses, train, second search without
 CHANNEL_VALID     = 1.1e-6
 CHANNEL_RELEASE   = 4.11e-6
-CHANNEL_CODE      = 5.85e-6
-CHANNEL_IDLE      = (5.89e-6, 5.99e-6)
-CHANNEL_TRAIN     = 6.0e-6
-CHANNEL_REFERENCE = 9.85e-6
+CHANNEL_CODE      = 5.97e-6
+CHANNEL_IDLE      = (6.0e-6, 6.1e-6)
+CHANNEL_TRAIN     = 6.2e-6
+CHANNEL_REFERENCE = 10.27e-6
 
 
 def run_folder():

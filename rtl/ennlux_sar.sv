@@ -18,7 +18,7 @@ module ennlux_sar (
   // so the outputs stay balanced while the sensor charges.
   localparam logic [5:0] CODE_RESET  = 6'd32;
   localparam int         WAIT_CLOCKS = 32;
-  localparam int         BIT_CLOCKS  = 9;
+  localparam int         BIT_CLOCKS  = 10;
 
   typedef enum logic [1:0] {WAIT, SEARCH, HOLD} state_t;
 
@@ -42,12 +42,14 @@ module ennlux_sar (
   // Search
   // ---------------------------------------------------------------------------
   // A bit's trial code is applied on phase 0. The comparator fires on the
-  // edges that end phases 1, 4 and 7, because comp_en is high for exactly
-  // those clocks and the clock gate passes the following rising edge. Its
-  // latched decision is sampled one edge later, at the ends of phases 2, 5
-  // and 8, and the last sample also decides the bit.
-  wire sample = (phase == 4'd2) || (phase == 4'd5) || (phase == 4'd8);
-  wire arm    = (phase == 4'd0) || (phase == 4'd3) || (phase == 4'd6);
+  // edges that end phases 2, 5 and 8, because comp_en is high for exactly
+  // those clocks and the clock gate passes the following rising edge. The
+  // first firing comes 60 ns after the trial code, four time constants of
+  // the comparator's input filter. Its latched decision is sampled one edge
+  // later, at the ends of phases 3, 6 and 9, and the last sample also
+  // decides the bit.
+  wire sample = (phase == 4'd3) || (phase == 4'd6) || (phase == 4'd9);
+  wire arm    = (phase == 4'd1) || (phase == 4'd4) || (phase == 4'd7);
 
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
