@@ -5,6 +5,10 @@ ennlux gain: gain against Vctrl at 10 MHz
 .include $ROOT/benches/lib/cascade_blocks.spice
 .option num_threads=1
 
+* Below about 1.1 V the triode is off and the gain moves by microdecibels a
+* step, so the operating point is solved tightly enough to keep their sign.
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+
 * ---------------------------------------------------------------------------
 * control
 * ---------------------------------------------------------------------------

@@ -23,8 +23,8 @@ iin     0       in      dc 0 ac 0
 * ---------------------------------------------------------------------------
 * DUT
 * ---------------------------------------------------------------------------
-xbias   vdd     0       ibias   vbn     vbp     ennlux_bias
-xrcg    vddrcg  0       in      sigp    sign    vbn     vbp
+xbias   vdd     0       ibias   vbn     ennlux_bias
+xrcg    vddrcg  0       in      sigp    sign    vbn
 +       gsiga   gsigb   gduma   gdumb   ennlux_rcg
 
 * first gain stage's input

@@ -17,11 +17,13 @@ ennlux trim: offset search, comparator trip point and forced codes
 * ---------------------------------------------------------------------------
 * Clock edges rise at 0.1 us + k 20 ns and the run starts from the operating
 * point, with the sensor charged. The search is released at 0.21 us, its first
-* trial code is applied at 0.84 us and it ends at 2.04 us. From 2.10 us to
-* 3.58 us the comparator keeps firing (test_en) while a slow input current
-* sweeps the outputs through its trip point around the searched code. From
-* 3.59 us every code is forced in turn through load and code_in, one every
-* 40 ns, from 0 to 63.
+* trial code is applied at 0.84 us and it ends at 2.04 us. After it, test_en
+* fires the comparator on every third clock edge (2.12 us + k 60 ns), as the
+* search does, so its kickback leaves the same memory on the input filter.
+* From 2.10 us to 5.06 us a slow input current sweeps the outputs through
+* the trip point around the searched code. From 5.07 us every code is forced
+* in turn through load and code_in, one every 60 ns, from 0 to 63, and
+* applied on the edge 40 ns before a firing.
 vsup    vdd_s   0       {vdd}
 rsup    vdd_s   vdd     0.5
 cdec    vdd     0       1n
@@ -32,19 +34,19 @@ vclk    clk_s   0       pulse(0 {vdd} 0.1u 100p 100p 9.9n 20n)
 rclk    clk_s   clk     50
 vrst    rst_s   0       pwl(0 0 0.21u 0 0.211u {vdd})
 rrst    rst_s   rst_n   1k
-vtest   test_s  0       pwl(0 0 2.085u 0 2.086u {vdd})
+vtest   test_s  0       pulse(0 {vdd} 2.105u 100p 100p 19.8n 60n)
 rtest   test_s  test_en 1k
-vload   load_s  0       pwl(0 0 3.59u 0 3.591u {vdd})
+vload   load_s  0       pwl(0 0 5.07u 0 5.071u {vdd})
 rload   load_s  load    1k
-vci0    ci0     0       pulse(0 {vdd} 3.63u 100p 100p 39.9n 80n)
-vci1    ci1     0       pulse(0 {vdd} 3.67u 100p 100p 79.9n 160n)
-vci2    ci2     0       pulse(0 {vdd} 3.75u 100p 100p 159.9n 320n)
-vci3    ci3     0       pulse(0 {vdd} 3.91u 100p 100p 319.9n 640n)
-vci4    ci4     0       pulse(0 {vdd} 4.23u 100p 100p 639.9n 1280n)
-vci5    ci5     0       pulse(0 {vdd} 4.87u 100p 100p 1279.9n 2560n)
+vci0    ci0     0       pulse(0 {vdd} 5.13u 100p 100p 59.9n 120n)
+vci1    ci1     0       pulse(0 {vdd} 5.19u 100p 100p 119.9n 240n)
+vci2    ci2     0       pulse(0 {vdd} 5.31u 100p 100p 239.9n 480n)
+vci3    ci3     0       pulse(0 {vdd} 5.55u 100p 100p 479.9n 960n)
+vci4    ci4     0       pulse(0 {vdd} 6.03u 100p 100p 959.9n 1920n)
+vci5    ci5     0       pulse(0 {vdd} 6.99u 100p 100p 1919.9n 3840n)
 
 * trip sweep, about +-20 mV at the outputs
-itrip   in      0       pwl(0 0 2.09u 0 2.10u 1.2u 3.58u -1.2u 3.59u 0)
+itrip   in      0       pwl(0 0 2.09u 0 2.10u 1.2u 5.06u -1.2u 5.07u 0)
 
 xsup    cathode 0       sipm_supply
 xsipm   cathode in      cell    sipm
@@ -70,7 +72,7 @@ xtest   search_en test_en 0 0 vdd vdd comp_en sky130_fd_sc_hd__or2_1
 set wr_singlescale
 set wr_vecnames
 save vdd outp outn comp clk_logic d0 d1 d2 d3 d4 d5 done
-tran 0.5n 6.2u
+tran 0.5n 8.95u
 let vdiff = v(outp) - v(outn)
 let supply = v(vdd)
 wrdata trim.txt vdiff supply comp clk_logic d0 d1 d2 d3 d4 d5 done

@@ -8,8 +8,8 @@
 .subckt ennlux_channel vdd vss in vctrl ibias clk clk_logic comp_en
 + d0 d1 d2 d3 d4 d5 outp outn comp compb
 
-xbias   vdd vss ibias vbn vbp ennlux_bias
-xrcg    vdd vss in sigp sign vbn vbp gsig gsig gdum gdum ennlux_rcg
+xbias   vdd vss ibias vbn ennlux_bias
+xrcg    vdd vss in sigp sign vbn gsig gsig gdum gdum ennlux_rcg
 xcore   vdd vss sigp sign vctrl vbn d0 d1 d2 d3 d4 d5 casp casn ennlux_core
 xfol    vdd vss casp casn outp outn vbn ennlux_follower
 

@@ -8,9 +8,9 @@
 * The amplifier's input noise drives the sensor's full admittance, so the
 * signal side uses both halves of its inverter as input devices. Its PMOS
 * gates are coupled to the input through xcc and take their DC from pb
-* through xrc, which sets a corner near 1.3 MHz. The vbp port is not used.
+* through xrc, which sets a corner near 1.3 MHz.
 
-.subckt ennlux_rcg vdd vss in sigp sign vbn vbp gsig_a gsig_b gdum_a gdum_b
+.subckt ennlux_rcg vdd vss in sigp sign vbn gsig_a gsig_b gdum_a gdum_b
 
 * ---------------------------------------------------------------------------
 * PMOS gate bias

@@ -7,11 +7,13 @@
 * input filter, 15 ns with the pair's gates
 * It holds the channel's noise at the decision to about 0.3 LSB rms and keeps
 * the kickback off the outputs. The logic waits four time constants after
-* each trial code before the first firing.
-xrfp    inp   filtp vss       sky130_fd_pr__res_high_po_0p35 l=20
-xrfn    inn   filtn vss       sky130_fd_pr__res_high_po_0p35 l=20
-xcfp    filtp vss             sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcfn    filtn vss             sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* each trial code before the first firing. The capacitor is large against
+* the pair's gate-drain overlap, so the kick that each decision leaves on
+* the filter is small by the next firing 60 ns later.
+xrfp    inp   filtp vss       sky130_fd_pr__res_high_po_0p69 l=10
+xrfn    inn   filtn vss       sky130_fd_pr__res_high_po_0p69 l=10
+xcfp    filtp vss             sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xcfn    filtn vss             sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * clock inversion
 * The tail and the reset switches run from clkb, so the comparator fires

@@ -22,10 +22,11 @@ PEAK_SPAN      = 60e-9
 # trim: search, trip sweep, forced codes
 TRIM_START     = 0.84e-6
 TRIM_DONE      = 2.07e-6
-TRIM_SWEEP     = (2.10e-6, 3.58e-6)
-TRIM_FORCED    = 3.6385e-6
-TRIM_SLOT      = 40e-9
-TRIM_FORCED_FIRE = 3.62e-6
+TRIM_SWEEP     = (2.12e-6, 5.06e-6)
+TRIM_FORCED    = 5.1385e-6
+TRIM_SLOT      = 60e-9
+TRIM_FIRE_EVERY = 60e-9
+TRIM_FORCED_FIRE = 5.12e-6
 DECISION_DELAY = 10e-9
 
 # channel: first search with dark pulses, train, second search without
@@ -103,8 +104,8 @@ def trim(folder):
         outputs[slot] = 1e3 * search.value_at(time, data["vdiff"], instant)
 
     # trip point from the sweep around the searched code, else from the forced codes
-    edges = [TRIM_SWEEP[0] + index * CLOCK
-             for index in range(round((TRIM_SWEEP[1] - TRIM_SWEEP[0]) / CLOCK) + 1)]
+    edges = [TRIM_SWEEP[0] + index * TRIM_FIRE_EVERY
+             for index in range(round((TRIM_SWEEP[1] - TRIM_SWEEP[0]) / TRIM_FIRE_EVERY) + 1)]
     values = [1e3 * search.value_at(time, data["vdiff"], edge) for edge in edges]
     high = search.decisions(time, data["comp"], supply, [edge + DECISION_DELAY for edge in edges])
     try:

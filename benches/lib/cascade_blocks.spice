@@ -31,8 +31,8 @@ xsup    cathode 0       sipm_supply
 xsipm   cathode in      cell    sipm
 
 * blocks
-xbias   vdd 0 ibias vbn vbp ennlux_bias
-xrcg    vdd 0 in sigp sign vbn vbp gsig gsig gdum gdum ennlux_rcg
+xbias   vdd 0 ibias vbn ennlux_bias
+xrcg    vdd 0 in sigp sign vbn gsig gsig gdum gdum ennlux_rcg
 vtestp  sigp    sigp_t  dc 0 ac 0.5
 vtestn  sign    sign_t  dc 0 ac -0.5
 xcore   vdd 0 sigp_t sign_t vctrl vbn d0 d1 d2 d3 d4 d5 casp casn ennlux_core
