@@ -1,5 +1,9 @@
 ennlux baseline: ten pulses at 5 Mcps
 * ---------------------------------------------------------------------------
+* baseline.sp : baseline under ten pulses at 5 Mcps
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
 * include
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/lib/channel_static.spice

@@ -1,5 +1,9 @@
 ennlux cascade: bandwidth from the first stage's input to the outputs
 * ---------------------------------------------------------------------------
+* cascade.sp : bandwidth from stage 1's input to the outputs
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
 * include
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/lib/cascade_blocks.spice

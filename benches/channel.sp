@@ -1,5 +1,9 @@
 ennlux channel: power-up, offset search with dark pulses, pulse train, idle power
 * ---------------------------------------------------------------------------
+* channel.sp : power-up, search with dark pulses, pulse train
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
 * include
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/lib/sipm.spice

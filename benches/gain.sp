@@ -1,5 +1,9 @@
 ennlux gain: gain against Vctrl at 10 MHz
 * ---------------------------------------------------------------------------
+* gain.sp : gain against Vctrl at 10 MHz
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
 * include
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/lib/cascade_blocks.spice

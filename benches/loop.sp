@@ -1,4 +1,7 @@
 Ennlux loop: regulation loop gain of the current buffer by Tian probe
+* ---------------------------------------------------------------------------
+* loop.sp : regulation loop gain of both buffer sides
+* ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
 * Include

@@ -1,5 +1,9 @@
 ennlux noise: output noise and the single-photoelectron peak
 * ---------------------------------------------------------------------------
+* noise.sp : output noise and single-photoelectron peak
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
 * include
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/lib/channel_static.spice

@@ -1,5 +1,9 @@
 ennlux spe: single-photoelectron pulse at maximum gain
 * ---------------------------------------------------------------------------
+* spe.sp : single-photoelectron pulse at maximum gain
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
 * include
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/lib/channel_static.spice

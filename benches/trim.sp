@@ -1,5 +1,9 @@
 ennlux trim: offset search, comparator trip point and forced codes
 * ---------------------------------------------------------------------------
+* trim.sp : search, comparator trip point and forced codes
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
 * include
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/lib/sipm.spice
