@@ -86,7 +86,9 @@ The findings and their state are listed in the table below.
      - medium
      - The half-range is read from codes 16 and 47 and scaled by 31.5/15.5.
      - trim bench at ss_cold (trim_range)
-     - Half-range 327 to 364 mV at ss_cold.
+     - Half-range 327 to 364 mV at ss_cold. In sample 1 there, codes 0 and
+       63 give 297 mV against 327 mV from codes 16 and 47, so the ends clip
+       by about 9 %.
    * - R8
      - Four 700 MHz poles cannot give the 300 MHz stretch.
      - medium

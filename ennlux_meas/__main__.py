@@ -125,6 +125,8 @@ def trim(folder):
     print_figure("offset_mv", result["offset_mv"])
     print_figure("untrimmed_mv", result["untrimmed_mv"])
     print_figure("half_range_mv", result["half_range_mv"])
+    # against half_range_mv, shows how far the end codes clip
+    print_figure("end_half_range_mv", abs(outputs[0] - outputs[63]) / 2)
     print_figure("untrimmed_fs", result["untrimmed_fs"])
     print_figure("settle_clocks", trim_figures.settle_clocks(
         [change for change in changes if change < TRIM_DONE], TRIM_START))
