@@ -86,11 +86,11 @@ xdone   done 0 0 vdd vdd done_b sky130_fd_sc_hd__inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd outp outn in d0 d1 d2 d3 d4 d5 done comp_en vsup#branch xdut.sigp xdut.sign
+save vdd outp outn in d0 d1 d2 d3 d4 d5 vsup#branch
 tran 0.5n 10.3u
 let vdiff = v(outp) - v(outn)
 let power = -v(vdd)*i(vsup)
 let supply = v(vdd)
-wrdata channel.txt vdiff supply power in d0 d1 d2 d3 d4 d5 done comp_en
+wrdata channel.txt vdiff supply power in d0 d1 d2 d3 d4 d5
 .endc
 .end

@@ -75,10 +75,10 @@ xtest   search_en test_en 0 0 vdd vdd comp_en sky130_fd_sc_hd__or2_1
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd outp outn comp clk_logic d0 d1 d2 d3 d4 d5 done
+save vdd outp outn comp d0 d1 d2 d3 d4 d5
 tran 0.5n 8.95u
 let vdiff = v(outp) - v(outn)
 let supply = v(vdd)
-wrdata trim.txt vdiff supply comp clk_logic d0 d1 d2 d3 d4 d5 done
+wrdata trim.txt vdiff supply comp d0 d1 d2 d3 d4 d5
 .endc
 .end

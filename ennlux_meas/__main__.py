@@ -12,7 +12,6 @@ from ennlux_meas.io import MeasurementError, print_figure, read_wrdata
 # ---------------------------------------------------------------------------
 # Timing of the decks
 # ---------------------------------------------------------------------------
-CLOCK          = 20e-9
 SPE_ONSET      = 50e-9
 TRAIN_FIRST    = 100e-9
 TRAIN_SPACING  = 200e-9
@@ -96,7 +95,7 @@ def trim(folder):
 
     # forced codes, read just before each slot ends
     outputs = {}
-    for slot in range(64):
+    for slot in range(trim_figures.CODES):
         instant = TRIM_FORCED + slot * TRIM_SLOT
         held = search.code_at(time, code, instant)
         if held != slot:
@@ -111,9 +110,9 @@ def trim(folder):
     try:
         trip_mv = search.trip_point(values, high)
     except MeasurementError:
-        fires = [TRIM_FORCED_FIRE + slot * TRIM_SLOT for slot in range(64)]
+        fires = [TRIM_FORCED_FIRE + slot * TRIM_SLOT for slot in range(trim_figures.CODES)]
         high = search.decisions(time, data["comp"], supply, [fire + DECISION_DELAY for fire in fires])
-        trip_mv = search.trip_point([outputs[slot] for slot in range(64)], high)
+        trip_mv = search.trip_point([outputs[slot] for slot in range(trim_figures.CODES)], high)
         print("note: the trip point lies outside the sweep and is taken from the forced codes")
 
     result = trim_figures.figures(outputs, trip_mv, searched)

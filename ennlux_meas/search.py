@@ -25,19 +25,22 @@ def codes(supply, bits):
     return code
 
 
-def value_at(time, value, instant):
-    """Value at an instant, interpolated; the instant must lie in the run."""
+def _inside(time, instant):
     time = np.asarray(time, dtype=float)
     if not time[0] <= instant <= time[-1]:
         raise MeasurementError(f"{instant:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    return time
+
+
+def value_at(time, value, instant):
+    """Value at an instant, interpolated; the instant must lie in the run."""
+    time = _inside(time, instant)
     return float(np.interp(instant, time, np.asarray(value, dtype=float)))
 
 
 def code_at(time, code, instant):
     """Code held at an instant (the last point at or before it)."""
-    time = np.asarray(time, dtype=float)
-    if not time[0] <= instant <= time[-1]:
-        raise MeasurementError(f"{instant:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    time = _inside(time, instant)
     return int(np.asarray(code)[np.searchsorted(time, instant, side="right") - 1])
 
 
