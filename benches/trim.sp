@@ -58,7 +58,7 @@ xsipm   cathode in      cell    sipm
 * ---------------------------------------------------------------------------
 * DUT
 * ---------------------------------------------------------------------------
-xdut    vdd 0 in vctrl ibias clk clk_logic comp_en d0 d1 d2 d3 d4 d5 outp outn comp compb ennlux_channel
+xdut    vdd 0 in vctrl ibias clk clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb ennlux_channel
 clp     outp    0       0.5p
 cln     outn    0       0.5p
 

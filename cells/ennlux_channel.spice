@@ -2,15 +2,15 @@
 * ennlux_channel.spice : channel top level, analog blocks and clocking
 * ---------------------------------------------------------------------------
 * The search logic sits outside this level. Its clock is clk_logic, its
-* input is comp, and it drives comp_en and the code bits d0 to d5, which
-* enter through kit cells only (the DAC's inverters and the clock gate).
+* input is comp, and it drives comp_en, done and the code bits d0 to d5,
+* which enter through kit cells only (the DAC's inverters and the clock gate).
 
 .subckt ennlux_channel vdd vss in vctrl ibias clk clk_logic comp_en
-+ d0 d1 d2 d3 d4 d5 outp outn comp compb
++ d0 d1 d2 d3 d4 d5 done outp outn comp compb
 
 xbias   vdd vss ibias vbn ennlux_bias
 xrcg    vdd vss in sigp sign vbn gsig gsig gdum gdum ennlux_rcg
-xcore   vdd vss sigp sign vctrl vbn d0 d1 d2 d3 d4 d5 casp casn ennlux_core
+xcore   vdd vss sigp sign vctrl vbn d0 d1 d2 d3 d4 d5 done casp casn ennlux_core
 xfol    vdd vss casp casn outp outn vbn ennlux_follower
 
 * clocking

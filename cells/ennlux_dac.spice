@@ -4,8 +4,12 @@
 * Unit sources of 1 uA (W/L = 1/5 against the 4/1 reference) are separate
 * instances so that each draws its own mismatch. Bit k steers 2^k units to
 * ioutp when dk is high, so a higher code pulls the positive side down.
+*
+* One more unit is steered to ioutn while done is low and to vdd after it.
+* That lifts the output by half an LSB during the search, so the search
+* ends on the code nearest the trip point instead of the one below it.
 
-.subckt ennlux_dac vdd vss d0 d1 d2 d3 d4 d5 ioutp ioutn vbn
+.subckt ennlux_dac vdd vss d0 d1 d2 d3 d4 d5 done ioutp ioutn vbn
 
 * bit drivers
 xinvn0  d0   vss vss vdd vdd nb0 sky130_fd_sc_hd__inv_1
@@ -20,6 +24,8 @@ xinvn4  d4   vss vss vdd vdd nb4 sky130_fd_sc_hd__inv_1
 xinvp4  nb4  vss vss vdd vdd pb4 sky130_fd_sc_hd__inv_1
 xinvn5  d5   vss vss vdd vdd nb5 sky130_fd_sc_hd__inv_1
 xinvp5  nb5  vss vss vdd vdd pb5 sky130_fd_sc_hd__inv_1
+xinvnh  done  vss vss vdd vdd nbh sky130_fd_sc_hd__inv_1
+xinvph  nbh   vss vss vdd vdd pbh sky130_fd_sc_hd__inv_1
 
 * steering switches, sized with the group current
 xswp0   ioutp pb0 unit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -34,6 +40,8 @@ xswp4   ioutp pb4 unit4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.
 xswn4   ioutn nb4 unit4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xswp5   ioutp pb5 unit5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xswn5   ioutn nb5 unit5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xswhn   ioutn nbh  unith vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xswhd   vdd   pbh  unith vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * unit sources, 1 uA each
 xu0_0   unit0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -100,6 +108,9 @@ xu5_29  unit5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 
 xu5_30  unit5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu5_31  unit5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* half-LSB unit
+xuh     unith vbn vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * dummies at the array ends
 xdum0    vss   vss vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdum1    vss   vss vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -111,6 +122,7 @@ cwu2    unit2 vss 6f
 cwu3    unit3 vss 8f
 cwu4    unit4 vss 10f
 cwu5    unit5 vss 12f
+cwuh    unith vss 2f
 cwop    ioutp vss 15f
 cwon    ioutn vss 15f
 .ends ennlux_dac

@@ -24,25 +24,35 @@ def main(path):
         "* Unit sources of 1 uA (W/L = 1/5 against the 4/1 reference) are separate",
         "* instances so that each draws its own mismatch. Bit k steers 2^k units to",
         "* ioutp when dk is high, so a higher code pulls the positive side down.",
+        "*",
+        "* One more unit is steered to ioutn while done is low and to vdd after it.",
+        "* That lifts the output by half an LSB during the search, so the search",
+        "* ends on the code nearest the trip point instead of the one below it.",
         "",
-        ".subckt ennlux_dac vdd vss d0 d1 d2 d3 d4 d5 ioutp ioutn vbn",
+        ".subckt ennlux_dac vdd vss d0 d1 d2 d3 d4 d5 done ioutp ioutn vbn",
     ]
 
     lines += ["", "* bit drivers"]
     for bit in range(BITS):
         lines.append(f"xinvn{bit}  d{bit}   vss vss vdd vdd nb{bit} sky130_fd_sc_hd__inv_1")
         lines.append(f"xinvp{bit}  nb{bit}  vss vss vdd vdd pb{bit} sky130_fd_sc_hd__inv_1")
+    lines.append("xinvnh  done  vss vss vdd vdd nbh sky130_fd_sc_hd__inv_1")
+    lines.append("xinvph  nbh   vss vss vdd vdd pbh sky130_fd_sc_hd__inv_1")
 
     lines += ["", "* steering switches, sized with the group current"]
     for bit in range(BITS):
         width = 0.42 * 2 ** (bit // 2)
         lines.append(f"xswp{bit}   ioutp pb{bit} unit{bit} vss {switch(width)}")
         lines.append(f"xswn{bit}   ioutn nb{bit} unit{bit} vss {switch(width)}")
+    lines.append(f"xswhn   ioutn nbh  unith vss {switch(0.42)}")
+    lines.append(f"xswhd   vdd   pbh  unith vss {switch(0.42)}")
 
     lines += ["", "* unit sources, 1 uA each"]
     for bit in range(BITS):
         for index in range(2 ** bit):
             lines.append(f"xu{bit}_{index:<3d} unit{bit} vbn vss vss {UNIT}")
+    lines += ["", "* half-LSB unit"]
+    lines.append(f"xuh     unith vbn vss vss {UNIT}")
 
     lines += ["", "* dummies at the array ends"]
     for index in range(DUMMIES):
@@ -51,6 +61,7 @@ def main(path):
     lines += ["", "* wire"]
     for bit in range(BITS):
         lines.append(f"cwu{bit}    unit{bit} vss {2 + 2 * bit}f")
+    lines.append("cwuh    unith vss 2f")
     lines.append("cwop    ioutp vss 15f")
     lines.append("cwon    ioutn vss 15f")
     lines.append(".ends ennlux_dac")

@@ -17,7 +17,7 @@ vvctrl  vctrl_s 0       1.8
 rvctrl  vctrl_s vctrl   1k
 vclk    clk     0       0
 
-* code 32
+* code 32, search ended
 vhi     hi      0       {vdd}
 rd0     0       d0      1k
 rd1     0       d1      1k
@@ -25,6 +25,7 @@ rd2     0       d2      1k
 rd3     0       d3      1k
 rd4     0       d4      1k
 rd5     hi      d5      1k
+rdone   hi      done    1k
 
 * sensor
 xsup    cathode 0       sipm_supply
@@ -35,7 +36,7 @@ xbias   vdd 0 ibias vbn ennlux_bias
 xrcg    vdd 0 in sigp sign vbn gsig gsig gdum gdum ennlux_rcg
 vtestp  sigp    sigp_t  dc 0 ac 0.5
 vtestn  sign    sign_t  dc 0 ac -0.5
-xcore   vdd 0 sigp_t sign_t vctrl vbn d0 d1 d2 d3 d4 d5 casp casn ennlux_core
+xcore   vdd 0 sigp_t sign_t vctrl vbn d0 d1 d2 d3 d4 d5 done casp casn ennlux_core
 xfol    vdd 0 casp casn outp outn vbn ennlux_follower
 xcmp    vdd 0 clk outp outn comp compb ennlux_strongarm
 clp     outp    0       0.5p

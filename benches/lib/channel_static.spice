@@ -22,7 +22,7 @@ rclk    clk_s   clk     50
 vcen    cen_s   0       0
 rcen    cen_s   comp_en 1k
 
-* code 32
+* code 32, search ended
 vhi     hi      0       {vdd}
 rd0     0       d0      1k
 rd1     0       d1      1k
@@ -30,11 +30,12 @@ rd2     0       d2      1k
 rd3     0       d3      1k
 rd4     0       d4      1k
 rd5     hi      d5      1k
+rdone   hi      done    1k
 
 * sensor
 xsup    cathode 0       sipm_supply
 xsipm   cathode in      cell    sipm
 
-xdut    vdd 0 in vctrl ibias clk clk_logic comp_en d0 d1 d2 d3 d4 d5 outp outn comp compb ennlux_channel
+xdut    vdd 0 in vctrl ibias clk clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb ennlux_channel
 clp     outp    0       0.5p
 cln     outn    0       0.5p
