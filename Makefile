@@ -9,7 +9,7 @@ CONFIG   := signoff/ennlux.toml
 RTL_VVP  := build/rtl/ennlux_sar.vvp
 DAC      := cells/ennlux_dac.spice
 
-.PHONY: all rtl dac test channel signoff check clean
+.PHONY: all rtl dac test channel crossings signoff check clean
 
 all: rtl dac
 
@@ -32,6 +32,10 @@ test:
 # whole channel at the typical corner
 channel: rtl
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+# range crossings, outside CI; writes doc/crossings.rst
+crossings: all
+	$(PYTHON) crossings/run.py
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
