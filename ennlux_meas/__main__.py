@@ -18,6 +18,13 @@ TRAIN_SPACING  = 200e-9
 TRAIN_PULSES   = 10
 PEAK_SPAN      = 60e-9
 
+# psrr: band of the supply sweep
+PSRR_BAND      = (1e5, 1e9)
+
+# recovery: 100-photoelectron event, then one SPE
+RECOVERY_EVENT = 100e-9
+RECOVERY_SPE   = 300e-9
+
 # trim: search, trip sweep, forced codes
 TRIM_START     = 0.84e-6
 TRIM_DONE      = 2.07e-6
@@ -80,6 +87,24 @@ def noise(folder):
     peak = spe_peak_mv(folder / "spe.txt") / 1e3
     print_figure("out_rms_mv", 1e3 * rms)
     print_figure("spe_snr", peak / rms)
+
+
+def psrr(folder):
+    data = read_wrdata(folder / "psrr.txt", ["frequency", "gain"])
+    largest, where = ac.peak_gain(data["frequency"], data["gain"], *PSRR_BAND)
+    print_figure("gain_max", largest)
+    print_figure("gain_max_mhz", where / 1e6)
+
+
+def recovery(folder):
+    data = read_wrdata(folder / "recovery.txt", ["time", "vdiff"])
+    time, vdiff = data["time"], data["vdiff"]
+    rest = (RECOVERY_EVENT - 20e-9, RECOVERY_EVENT - 1e-9)
+    before = (RECOVERY_SPE - pulse.BASELINE_LEAD - pulse.BASELINE_SPAN, RECOVERY_SPE - pulse.BASELINE_LEAD)
+    shift = pulse.level_shift(time, vdiff, rest, before)
+    print_figure("shift_mv", 1e3 * abs(shift))
+    print_figure("shift_signed_mv", 1e3 * shift)
+    print_figure("spe_peak_mv", 1e3 * pulse.peak(time, vdiff, before, (RECOVERY_SPE, RECOVERY_SPE + PEAK_SPAN)))
 
 
 def bit_names():
@@ -165,6 +190,8 @@ BENCHES = {
     "gain":     gain,
     "baseline": baseline,
     "noise":    noise,
+    "psrr":     psrr,
+    "recovery": recovery,
     "trim":     trim,
     "channel":  channel,
 }

@@ -67,6 +67,33 @@ def gain_steps(points):
     return span, smallest
 
 
+def peak_gain(frequency, magnitude, low, high):
+    """(largest magnitude, its frequency) over [low, high].
+
+    The table must reach both ends of the band, so a sweep cut short fails
+    rather than missing a peak.
+    """
+    frequency = _numbers(frequency, "frequency")
+    magnitude = _numbers(magnitude, "magnitude")
+    if len(frequency) != len(magnitude) or len(frequency) < 2:
+        raise MeasurementError("frequency and magnitude must be equal lists of two points or more")
+    if frequency[0] <= 0 or any(b <= a for a, b in zip(frequency, frequency[1:])):
+        raise MeasurementError("frequency must be positive and rise strictly")
+    if min(magnitude) < 0:
+        raise MeasurementError("a magnitude cannot be negative")
+    if not 0 < low < high:
+        raise MeasurementError(f"band {low:g} to {high:g} Hz is empty")
+    band_match = 1e-6
+    if frequency[0] > low * (1 + band_match) or frequency[-1] < high * (1 - band_match):
+        raise MeasurementError(
+            f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+
+    inside = [(m, f) for f, m in zip(frequency, magnitude)
+              if low * (1 - band_match) <= f <= high * (1 + band_match)]
+    largest, where = max(inside)
+    return largest, where
+
+
 def _numbers(values, name):
     try:
         values = [float(v) for v in values]

@@ -51,6 +51,14 @@ def peak(time, value, baseline_window, peak_window):
     return float(values.max() - baseline)
 
 
+def level_shift(time, value, reference_window, window):
+    """Mean over window less the mean over reference_window, signed."""
+    time, value = _waveform(time, value)
+    if reference_window[1] > window[0]:
+        raise MeasurementError("the reference window must end before the shifted one starts")
+    return mean(time, value, *window) - mean(time, value, *reference_window)
+
+
 def baselines(time, value, onsets, lead=BASELINE_LEAD, span=BASELINE_SPAN):
     """Baseline before each pulse: the mean over span, ending lead before the onset."""
     time, value = _waveform(time, value)

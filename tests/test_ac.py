@@ -95,3 +95,45 @@ def test_noise_rms_weights_the_wide_band():
 def test_noise_rms_garbled_fails(frequency, density):
     with pytest.raises(MeasurementError):
         ac.noise_rms(frequency, density)
+
+
+# Supply rejection peak
+
+def test_peak_gain_known_answer():
+    frequency = [10 ** (5 + step / 20) for step in range(81)]
+    magnitude = [0.05 / abs(1 + 2j * (f / 10e6 - 10e6 / f)) for f in frequency]
+    largest, where = ac.peak_gain(frequency, magnitude, 1e5, 1e9)
+    assert largest == pytest.approx(0.05, rel=1e-9)
+    assert where == pytest.approx(10e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_gain_picks_the_larger_of_two_peaks_in_either_order(order):
+    frequency = [10 ** (5 + step / 20) for step in range(81)]
+    low, high = [0.03, 0.08][::order]
+    magnitude = [low / abs(1 + 2j * (f / 1e6 - 1e6 / f)) + high / abs(1 + 2j * (f / 100e6 - 100e6 / f))
+                 for f in frequency]
+    largest, where = ac.peak_gain(frequency, magnitude, 1e5, 1e9)
+    assert largest == pytest.approx(0.08, rel=0.01)
+    assert where == pytest.approx(1e6 if order == -1 else 100e6, rel=1e-9)
+
+
+def test_peak_gain_ignores_points_outside_the_band():
+    frequency = [1e4, 1e5, 1e6, 1e7, 1e8, 1e9, 1e10]
+    magnitude = [5.0, 0.01, 0.02, 0.04, 0.02, 0.01, 5.0]
+    assert ac.peak_gain(frequency, magnitude, 1e5, 1e9) == (0.04, 1e7)
+
+
+@pytest.mark.parametrize("frequency, magnitude", [
+    ([1e5, 1e6, 1e7], [0.01, 0.02, 0.03]),
+    ([1e6, 1e7, 1e9], [0.01, 0.02, 0.03]),
+    ([1e5, 1e7, 1e6, 1e9], [0.01, 0.02, 0.03, 0.04]),
+    ([1e5, 1e7, 1e9], [0.01, math.nan, 0.03]),
+    ([1e5, 1e7, 1e9], [0.01, -0.02, 0.03]),
+    ([1e5, 1e7, 1e9], [0.01, "x", 0.03]),
+    ([1e5, 1e7, 1e9], [0.01, 0.02]),
+    ([], []),
+])
+def test_peak_gain_garbled_or_short_sweep_fails(frequency, magnitude):
+    with pytest.raises(MeasurementError):
+        ac.peak_gain(frequency, magnitude, 1e5, 1e9)

@@ -74,3 +74,41 @@ def test_min_peak_each_on_its_own_baseline(heights):
 def test_garbled_input_fails(time, value, onsets):
     with pytest.raises(MeasurementError):
         pulse.min_peak(time, value, onsets)
+
+
+# Level shift after a large event
+
+def settling_record(step):
+    """Flat at 0.5 V, a large pulse at 100 ns, then a level step of step volts from 150 ns."""
+    time = [n * 0.1e-9 for n in range(4000)]
+    value = [0.5 + (1.0 if 100e-9 <= t < 110e-9 else 0.0) + (step if t >= 150e-9 else 0.0) for t in time]
+    return time, value
+
+
+@pytest.mark.parametrize("step", [0.012, -0.003])
+def test_level_shift_keeps_its_sign(step):
+    time, value = settling_record(step)
+    assert pulse.level_shift(time, value, (80e-9, 99e-9), (294e-9, 295e-9)) == pytest.approx(step, abs=1e-9)
+
+
+def test_level_shift_of_a_flat_record_is_zero():
+    time, value = settling_record(0.0)
+    assert pulse.level_shift(time, value, (80e-9, 99e-9), (294e-9, 295e-9)) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("reference, window", [
+    ((294e-9, 295e-9), (80e-9, 99e-9)),
+    ((80e-9, 99e-9), (294e-9, 500e-9)),
+    ((80e-9, 80e-9), (294e-9, 295e-9)),
+])
+def test_level_shift_bad_windows_fail(reference, window):
+    time, value = settling_record(0.01)
+    with pytest.raises(MeasurementError):
+        pulse.level_shift(time, value, reference, window)
+
+
+def test_level_shift_garbled_record_fails():
+    time, value = settling_record(0.01)
+    value[2000] = math.nan
+    with pytest.raises(MeasurementError):
+        pulse.level_shift(time, value, (80e-9, 99e-9), (294e-9, 295e-9))

@@ -26,6 +26,34 @@ cqp   pas     anode {cq*(ncell-1)}
 cgr   cathode anode {cg}
 .ends sipm
 
+* The same sensor with a group of ngroup microcells fired together (node
+* group) beside the single fired cell, for events of many photoelectrons.
+.subckt sipm_group cathode anode cell group ngroup=100
+.param ncell = 3600
+.param cd    = 80.14f
+.param cq    = 15.49f
+.param rq    = 49.6k
+.param cg    = 18.24p
+
+* fired group
+cdg   cathode group {cd*ngroup}
+rqg   group   anode {rq/ngroup}
+cqg   group   anode {cq*ngroup}
+
+* fired microcell
+cdf   cathode cell  {cd}
+rqf   cell    anode {rq}
+cqf   cell    anode {cq}
+
+* passive microcells, lumped
+cdp   cathode pas   {cd*(ncell-ngroup-1)}
+rqp   pas     anode {rq/(ncell-ngroup-1)}
+cqp   pas     anode {cq*(ncell-ngroup-1)}
+
+* grid
+cgr   cathode anode {cg}
+.ends sipm_group
+
 * Avalanche of one microcell at time t0: 160 fC with the discharge time
 * constant Rd (Cd + Cq) = 95.6 ps. The 5 ps rise keeps the step
 * resolvable, and the peak is scaled so that the pulse carries 160 fC.
