@@ -5,26 +5,26 @@
 * amplifier's output, g*_b at the common-gate gate) so that the loop bench
 * can insert a Tian probe. Every parent must tie each pair to one net.
 *
-* The amplifier's input noise drives the sensor's full admittance, so the
-* signal side uses both halves of its inverter as input devices. Its PMOS
-* gates are coupled to the input through xcc and take their DC from pb
-* through xrc, which sets a corner near 1.3 MHz.
+* Both amplifiers load on the same PMOS gate bias pb, which is held to vdd
+* by xcpb, so the supply reaches both sides alike and no node stores a
+* large event. The supply gain left is set by the signal-side PMOS output
+* conductance and drain junctions, which move the anode against the
+* sensor's 307 pF.
 
 .subckt ennlux_rcg vdd vss in sigp sign vbn gsig_a gsig_b gdum_a gdum_b
 
 * ---------------------------------------------------------------------------
 * PMOS gate bias
 * ---------------------------------------------------------------------------
-* 40 uA from vbn into a diode scaled 1:33 to the amplifier PMOS
-xmb     pb     vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=8   l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmpb    pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=36  l=0.35 ad=10.44 as=10.44 pd=72.58  ps=72.58
-xcpb    vdd    pb                 sky130_fd_pr__cap_mim_m3_1  w=40  l=40
+* 80 uA into a diode of the loads' finger width and length
+xmb     pbd    vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=16  l=1    ad=4.64  as=4.64  pd=32.58  ps=32.58
+xmpb    pbd    pbd    vdd    vdd  sky130_fd_pr__pfet_01v8     w=40  l=1    nf=2  ad=5.8   as=11.6  pd=40.58  ps=81.16
 
-* AC coupling of the signal-side PMOS, 20 pF against about 4.5 kohm.
-* A longer resistor lowers the corner but lets the sensor settle slower
-* than 3 us after power-up, because xcc recharges through it.
-xrc     pb     pgs           vss  sky130_fd_pr__res_high_po_0p35 l=4
-xcc     in     pgs                sky130_fd_pr__cap_mim_m3_1  w=100 l=100
+* pb filter, 6 kohm and 20 pF to vdd, against the diode's noise. A larger
+* resistor lets the sensor settle slower after power-up, because the 80 uA
+* must first pull pb and the load gates down from vdd.
+xrpb    pbd    pb            vss  sky130_fd_pr__res_high_po_0p35 l=5
+xcpb    vdd    pb                 sky130_fd_pr__cap_mim_m3_1  w=100 l=100
 
 * ---------------------------------------------------------------------------
 * Signal side
@@ -32,41 +32,44 @@ xcc     in     pgs                sky130_fd_pr__cap_mim_m3_1  w=100 l=100
 * load, 1.43 kohm, wide for matching
 xrts    vdd    sigp          vss  sky130_fd_pr__res_high_po_5p73 l=24
 
-* common gate, LVT so that the gate leaves the load headroom
-xm1s    sigp   gsig_b in     vss  sky130_fd_pr__nfet_01v8_lvt w=60  l=0.5  ad=17.4  as=17.4  pd=120.58 ps=120.58
+* common gate, LVT and wide for a low Vgs, long for low output conductance
+xm1s    sigp   gsig_b in     vss  sky130_fd_pr__nfet_01v8_lvt w=240 l=2    ad=69.6  as=69.6  pd=480.58 ps=480.58
 
 * sink, 0.19 mA, stacked for area
 xmks1   in     vbn    sinks  vss  sky130_fd_pr__nfet_01v8     w=80  l=1    ad=23.2  as=23.2  pd=160.58 ps=160.58
 xmks2   sinks  vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=80  l=1    ad=23.2  as=23.2  pd=160.58 ps=160.58
 
-* regulation amplifier, 1.3 mA, wide for gm/Id near 18
-xmas    gsig_a in     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=600 l=0.35 ad=174   as=174   pd=1200.58 ps=1200.58
-xmps1   gsig_a pgs    vdd    vdd  sky130_fd_pr__pfet_01v8     w=600 l=0.35 ad=174   as=174   pd=1200.58 ps=1200.58
-xmps2   gsig_a pgs    vdd    vdd  sky130_fd_pr__pfet_01v8     w=600 l=0.35 ad=174   as=174   pd=1200.58 ps=1200.58
+* regulation amplifier, 2.6 mA for noise, sized to hold the anode at 0.51 to 0.61 V
+xmas1   gsig_a in     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=725 l=0.75 nf=8  ad=105.1 as=131.4 pd=727.32 ps=909.15
+xmas2   gsig_a in     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=725 l=0.75 nf=8  ad=105.1 as=131.4 pd=727.32 ps=909.15
 
-* Compensation, 1.8 pF, holds the loop near 75 MHz. A faster loop gains
-* little pulse height and collects the amplifier noise over a wider band.
+* PMOS loads, 0.22 V overdrive for low gm, fingered to halve the drain junction
+xmps1   gsig_a pb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=625 l=1    nf=32 ad=90.62 as=96.29 pd=634.28 ps=673.92
+xmps2   gsig_a pb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=625 l=1    nf=32 ad=90.62 as=96.29 pd=634.28 ps=673.92
+
+* Compensation, 1.8 pF beside the common gate's own 4 pF of gate, holds the
+* loop near 50 MHz. A faster loop collects the amplifier noise over a wider
+* band for little more pulse height.
 xccs    gsig_b vss                sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 * ---------------------------------------------------------------------------
 * Dummy side
 * ---------------------------------------------------------------------------
+* load, common gate and sink exactly as on the signal side
 xrtd    vdd    sign          vss  sky130_fd_pr__res_high_po_5p73 l=24
-xm1d    sign   gdum_b dum    vss  sky130_fd_pr__nfet_01v8_lvt w=60  l=0.5  ad=17.4  as=17.4  pd=120.58 ps=120.58
+xm1d    sign   gdum_b dum    vss  sky130_fd_pr__nfet_01v8_lvt w=240 l=2    ad=69.6  as=69.6  pd=480.58 ps=480.58
 xmkd1   dum    vbn    sinkd  vss  sky130_fd_pr__nfet_01v8     w=80  l=1    ad=23.2  as=23.2  pd=160.58 ps=160.58
 xmkd2   sinkd  vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=80  l=1    ad=23.2  as=23.2  pd=160.58 ps=160.58
-xmad    gdum_a dum    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=600 l=0.35 ad=174   as=174   pd=1200.58 ps=1200.58
 
-* PMOS as plain loads, on pb directly, for the same DC as the signal side
-xmpd1   gdum_a pb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=600 l=0.35 ad=174   as=174   pd=1200.58 ps=1200.58
-xmpd2   gdum_a pb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=600 l=0.35 ad=174   as=174   pd=1200.58 ps=1200.58
+* The dummy input has no sensor, so its amplifier only has to hold dum at
+* the anode's level. Half of the signal side's amplifier at the same
+* current density gives the same level for half the power.
+xmad    gdum_a dum    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=725 l=0.75 nf=8  ad=105.1 as=131.4 pd=727.32 ps=909.15
+xmpd1   gdum_a pb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=625 l=1    nf=32 ad=90.62 as=96.29 pd=634.28 ps=673.92
 
-* The dummy input has no sensor capacitance, so its loop is compensated
-* at the common-gate gate instead (20 pF, unity gain near 140 MHz).
-xccd    gdum_b vss                sky130_fd_pr__cap_mim_m3_1  w=100 l=100
-
-* dummy noise filter, 5 pF, 22 MHz
-xcfd    sign   vss                sky130_fd_pr__cap_mim_m3_1  w=50  l=50
+* The dummy loop is compensated at the common-gate gate (26 pF, unity gain
+* near 80 MHz), because its input has no sensor capacitance.
+xccd    gdum_b vss                sky130_fd_pr__cap_mim_m3_1  w=115 l=115
 
 * wire
 cwin    in     vss    20f
@@ -78,5 +81,5 @@ cwkd    sinkd  vss    2f
 cwos    sigp   vss    5f
 cwod    sign   vss    5f
 cwpb    pb     vss    10f
-cwpg    pgs    vss    5f
+cwpd    pbd    vss    5f
 .ends ennlux_rcg
