@@ -1,0 +1,660 @@
+# ---------------------------------------------------------------------------
+# ennlux_core.py : draws the core, three stages and the trim DAC
+# ---------------------------------------------------------------------------
+import os
+import sys
+
+import klayout.db as db
+
+# ---------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# ---------------------------------------------------------------------------
+DIFF    = (65, 20)
+TAP     = (65, 44)
+POLY    = (66, 20)
+POLYRES = (66, 13)
+LICON   = (66, 44)
+LI      = (67, 20)
+MCON    = (67, 44)
+MET1    = (68, 20)
+VIA1    = (68, 44)
+MET2    = (69, 20)
+VIA2    = (69, 44)
+MET3    = (70, 20)
+NSDM    = (93, 44)
+PSDM    = (94, 20)
+NPC     = (95, 20)
+RPM     = (86, 20)
+LABEL   = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+GRID     = 0.005
+TRACK    = 0.62           # met2 track pitch
+STUB     = 0.26           # met1 stub width, holds a via1
+KIT_GDS  = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+INVERTER = "sky130_fd_sc_hd__inv_1"
+TAPCELL  = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ---------------------------------------------------------------------------
+# Drawing primitives
+# ---------------------------------------------------------------------------
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.trans = db.DTrans()
+        self.indexes = {}
+
+    def index(self, layer):
+        if layer not in self.indexes:
+            self.indexes[layer] = self.layout.layer(*layer)
+        return self.indexes[layer]
+
+    def box(self, layer, x0, y0, x1, y1):
+        shape = self.trans * db.DBox(snap(min(x0, x1)), snap(min(y0, y1)),
+                                     snap(max(x0, x1)), snap(max(y0, y1)))
+        self.cell.shapes(self.index(layer)).insert(shape)
+
+    def cut(self, layer, x, y, size):
+        half = size / 2
+        x, y = snap(x), snap(y)
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, text, x, y):
+        point = self.trans * db.DPoint(x, y)
+        self.cell.shapes(self.index(LABEL[layer])).insert(db.DText(text, point.x, point.y))
+
+
+def cut_array(canvas, layer, x0, y0, x1, y1, size, space):
+    """Centred array of cuts inside a region, at least one."""
+    pitch = size + space
+    columns = max(1, int((x1 - x0 + space) / pitch + 1e-6))
+    rows = max(1, int((y1 - y0 + space) / pitch + 1e-6))
+    cx = (x0 + x1) / 2 - (columns - 1) * pitch / 2
+    cy = (y0 + y1) / 2 - (rows - 1) * pitch / 2
+    for i in range(columns):
+        for j in range(rows):
+            canvas.cut(layer, cx + i * pitch, cy + j * pitch, size)
+
+
+def via1(canvas, x, y):
+    canvas.cut(VIA1, x, y, 0.15)
+    canvas.box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    canvas.box(MET2, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def via2(canvas, x, y):
+    canvas.cut(VIA2, x, y, 0.2)
+    canvas.box(MET2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    canvas.box(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def mcon(canvas, x, y, li=True):
+    canvas.cut(MCON, x, y, 0.17)
+    if li:
+        canvas.box(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    canvas.box(MET1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def stack(canvas, x, y, top):
+    """Vias from met1 up to met2 or met3 at one point."""
+    via1(canvas, x, y)
+    if top == MET3:
+        via2(canvas, x, y)
+
+
+def hwire(canvas, layer, x0, x1, y, width=0.32):
+    canvas.box(layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vwire(canvas, layer, x, y0, y1, width):
+    canvas.box(layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def ptap(canvas, x0, y0, x1, y1, metal=True):
+    """Substrate tap strip with li, and met1 over it unless told."""
+    canvas.box(TAP, x0, y0, x1, y1)
+    canvas.box(PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    cut_array(canvas, LICON, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
+    canvas.box(LI, x0, y0, x1, y1)
+    if metal:
+        cut_array(canvas, MCON, x0 + 0.1, y0 + 0.06, x1 - 0.1, y1 - 0.06, 0.17, 0.19)
+        canvas.box(MET1, x0, y0 - 0.03, x1, y1 + 0.03)
+
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+class Island:
+    """One nfet_01v8 diffusion with its fingers, drawn by mos()."""
+
+    def __init__(self, strips, gates, bar):
+        self.strips = strips      # x centres of the source and drain strips
+        self.gates = gates        # (x0, x1) of each finger
+        self.bar = bar            # (x0, y0, x1, y1) of the gate bar, or None
+        self.x0 = self.x1 = self.y0 = self.y1 = 0.0
+
+
+def mos(canvas, x, y, width, length, fingers, bar="top", spread=None, heads=False):
+    """nfet_01v8 island at lower-left (x, y), fingers sharing strips.
+
+    bar joins every gate through poly, li and met1 above ("top") or below
+    ("bottom") the diffusion; "open" leaves the gates ready for a bar that
+    the caller draws. heads gives each gate its own contact on the top side
+    instead. spread widens inner strips, by strip index.
+    """
+    spread = spread or {}
+    strips, gates = [x + 0.145], []
+    for index in range(fingers):
+        half = spread.get(index, 0.31) / 2 if index else 0.155
+        gate_x0 = strips[-1] + half
+        gates.append((gate_x0, gate_x0 + length))
+        half = spread.get(index + 1, 0.31) / 2 if index + 1 < fingers else 0.155
+        strips.append(gate_x0 + length + half)
+    island = Island(strips, gates, None)
+    island.x0, island.x1 = x, strips[-1] + 0.085 + 0.06
+    island.y0, island.y1 = y, y + width
+
+    canvas.box(DIFF, island.x0, y, island.x1, y + width)
+    canvas.box(NSDM, island.x0 - 0.13, y - 0.13, island.x1 + 0.13, y + width + 0.13)
+
+    # source and drain strips
+    count = max(1, int((width - 0.12 + 0.17) / 0.34 + 1e-6))
+    li_y0 = y + width / 2 - (count * 0.34 - 0.17) / 2 - 0.08
+    li_y1 = y + width / 2 + (count * 0.34 - 0.17) / 2 + 0.08
+    count = max(1, int((li_y1 - li_y0 + 0.19) / 0.36 + 1e-6))
+    m1_y0 = y + width / 2 - (count * 0.36 - 0.19) / 2 - 0.06
+    m1_y1 = y + width / 2 + (count * 0.36 - 0.19) / 2 + 0.06
+    for sx in strips:
+        cut_array(canvas, LICON, sx - 0.085, y + 0.06, sx + 0.085, y + width - 0.06, 0.17, 0.17)
+        canvas.box(LI, sx - 0.085, li_y0, sx + 0.085, li_y1)
+        cut_array(canvas, MCON, sx - 0.085, li_y0, sx + 0.085, li_y1, 0.17, 0.19)
+        canvas.box(MET1, sx - STUB / 2, min(y, m1_y0), sx + STUB / 2, max(y + width, m1_y1))
+
+    # gates
+    for gx0, gx1 in gates:
+        if heads:
+            canvas.box(POLY, gx0, y - 0.13, gx1, y + width + 0.25)
+            head_x = (gx0 + gx1) / 2
+            head_y = y + width + 0.25 + 0.165
+            canvas.box(POLY, head_x - 0.165, head_y - 0.165, head_x + 0.165, head_y + 0.165)
+            canvas.cut(LICON, head_x, head_y, 0.17)
+            canvas.box(NPC, head_x - 0.27, head_y - 0.27, head_x + 0.27, head_y + 0.27)
+            canvas.box(LI, head_x - 0.165, head_y - 0.165, head_x + 0.165, head_y + 0.165)
+            canvas.cut(MCON, head_x, head_y, 0.17)
+            canvas.box(MET1, head_x - 0.145, head_y - 0.145, head_x + 0.145, head_y + 0.145)
+        elif bar in ("top", "open"):
+            canvas.box(POLY, gx0, y - 0.13, gx1, y + width + 0.25)
+        else:
+            canvas.box(POLY, gx0, y - 0.25, gx1, y + width + 0.13)
+    if bar in ("top", "bottom") and not heads:
+        bar_y0 = y + width + 0.25 if bar == "top" else y - 0.25 - 0.33
+        island.bar = gate_bar(canvas, gates[0][0], bar_y0, gates[-1][1])
+    return island
+
+
+def gate_bar(canvas, x0, y0, x1):
+    """Poly bar strapped by li and met1 along its length."""
+    y1 = y0 + 0.33
+    canvas.box(POLY, x0, y0, x1, y1)
+    cut_array(canvas, LICON, x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08, 0.17, 0.17)
+    canvas.box(NPC, x0 - 0.1, y0 - 0.02, x1 + 0.1, y1 + 0.02)
+    canvas.box(LI, x0, y0, x1, y1)
+    cut_array(canvas, MCON, x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08, 0.17, 0.19)
+    canvas.box(MET1, x0, y0, x1, y1)
+    return (x0, y0, x1, y1)
+
+
+def resistor(canvas, x, y, width, length, metal=True):
+    """res_high_po of the given width, body length vertical from (x, y).
+
+    Returns the centres of the bottom and top heads. Each head holds
+    0.19 x 2.0 um poly contact slots, as the kit's own generator draws.
+    """
+    head = 2.08
+    x1, y1 = x + width, y + length + 2 * head
+    canvas.box(POLY, x, y, x1, y1)
+    canvas.box(POLYRES, x, y + head, x1, y1 - head)
+    rpm_grow = max(0.2, (1.27 - width) / 2)
+    canvas.box(RPM, x - rpm_grow, y - 0.2, x1 + rpm_grow, y1 + 0.2)
+    canvas.box(NPC, x - 0.095, y - 0.095, x1 + 0.095, y1 + 0.095)
+    canvas.box(PSDM, x - 0.11, y - 0.11, x1 + 0.11, y1 + 0.11)
+
+    slots = max(1, int((width - 0.57 + 0.52) / 0.71 + 1e-6))
+    first = x + width / 2 - (slots - 1) * 0.71 / 2
+    for bottom, top in ((y + 0.08, y + head), (y1 - head, y1 - 0.08)):
+        for index in range(slots):
+            sx = first + index * 0.71
+            canvas.box(LICON, sx - 0.095, bottom, sx + 0.095, top)
+        li_y0, li_y1 = (y, y + head + 0.08) if bottom < y + head else (y1 - head - 0.08, y1)
+        canvas.box(LI, x, li_y0, x1, li_y1)
+        if metal:
+            cut_array(canvas, MCON, x + 0.08, li_y0 + 0.09, x1 - 0.08, li_y1 - 0.09, 0.17, 0.19)
+            canvas.box(MET1, x + 0.02, li_y0 + 0.03, x1 - 0.02, li_y1 - 0.03)
+    return (x + width / 2, y + head / 2), (x + width / 2, y1 - head / 2)
+
+
+def place_kit_cell(layout, top, name, x, y, mirror=False):
+    kit = db.Layout()
+    kit.read(os.path.expandvars(KIT_GDS))
+    cell = layout.cell(name)
+    if cell is None:
+        cell = layout.create_cell(name)
+        cell.copy_tree(kit.cell(name))
+    trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, y))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+
+class Channel:
+    """Horizontal met2 tracks, one per net, from the top down."""
+
+    def __init__(self, top, nets):
+        self.y = {net: top - index * TRACK for index, net in enumerate(nets)}
+
+    def track(self, canvas, net, x0, x1):
+        hwire(canvas, MET2, x0, x1, self.y[net])
+
+    def bottom(self):
+        return min(self.y.values()) - 0.16
+
+    def top(self):
+        return max(self.y.values()) + 0.16
+
+
+def stub(canvas, x, y_from, y_to):
+    """met1 stub from a strip to a track, with a via1 on the track."""
+    vwire(canvas, MET1, x, min(y_from, y_to), max(y_from, y_to), STUB)
+    via1(canvas, x, y_to)
+
+
+def via1_row(canvas, x0, x1, y):
+    """via1s along a wide met1 stub onto a track."""
+    count = max(1, int((x1 - x0 - 0.2) / 0.5))
+    for index in range(count):
+        via1(canvas, x0 + 0.2 + (x1 - x0 - 0.4) * (index + 0.5) / count, y)
+
+
+# ---------------------------------------------------------------------------
+# Stage geometry, stage-local um (x from the load ring, y from vss rail)
+# ---------------------------------------------------------------------------
+RES_PITCH   = 7.13        # load pitch, rpm spacing with margin
+LOAD_X0     = 1.21
+STAGE_WIDTH = 36.67
+STAGE_PITCH = STAGE_WIDTH + 5.8
+SOURCE_WIRE = 1.2         # srcp and srcn met3, outside the stage
+LINK_P      = 1.2         # stage-to-stage met3, beyond the srcn one
+LINK_N      = 2.2
+
+VSS_RAIL    = (0.0, 0.8)
+TAIL_Y      = 2.6
+TRIODE_Y    = 9.58
+PAIR_Y      = 16.635
+RING_LOW    = 24.0
+LOAD_Y      = 25.21
+RING_HIGH   = 41.52
+VDD_RAIL    = (42.4, 43.4)
+
+TAIL_ORDER  = "ABBAABBAABBA"    # pairs of tail fingers, A srcp and B srcn
+PAIR_ORDER  = "ABBA"            # input pair islands, A xm1 and B xm2
+LOAD_ORDER  = ["dummy", "outp", "dummy", "outn", "dummy"]
+
+
+def stage(canvas, origin, name):
+    """One split-tail stage. Returns the x of its wires for linking."""
+    xc = origin + STAGE_WIDTH / 2
+    left = origin - SOURCE_WIRE
+    right = origin + STAGE_WIDTH + SOURCE_WIRE
+    tail_tracks = Channel(1.92, ["srcp", "srcn"])
+    mid_tracks = Channel(14.92, ["srcn", "srcp"])
+    pair_tracks = Channel(23.26, ["outp", "outn", "srcn", "srcp"])
+    source_x = {"srcp": left, "srcn": right}
+
+    # tails, common centroid in finger pairs
+    fingers = 2 * len(TAIL_ORDER)
+    tail_width = 0.6 + fingers * 1.0 + (fingers - 1) * 0.31
+    tail = mos(canvas, xc - tail_width / 2, TAIL_Y, 5.0, 1.0, fingers, bar="top")
+    for index, sx in enumerate(tail.strips):
+        if index % 2 == 0:
+            vwire(canvas, MET1, sx, VSS_RAIL[1] - 0.1, TAIL_Y + 0.5, STUB)
+        else:
+            net = "srcp" if TAIL_ORDER[index // 2] == "A" else "srcn"
+            stub(canvas, sx, TAIL_Y + 0.5, tail_tracks.y[net])
+
+    # degeneration triode and its parallel resistor
+    triode_width = 0.6 + 5 * 0.15 + 4 * 0.31
+    triode = mos(canvas, xc - 4.0 - triode_width / 2, TRIODE_Y, 4.0, 0.15, 5, bar="bottom")
+    for index, sx in enumerate(triode.strips):
+        net = "srcp" if index % 2 == 0 else "srcn"
+        stub(canvas, sx, TRIODE_Y + 3.5, mid_tracks.y[net])
+    saved = canvas.trans
+    canvas.trans = db.DTrans(db.DTrans.R270, db.DVector(xc + 1.0, TRIODE_Y + 2.345))
+    low, high = resistor(canvas, 0, 0, 0.69, 2.6)
+    low, high = canvas.trans * db.DPoint(*low), canvas.trans * db.DPoint(*high)
+    canvas.trans = saved
+    for point, net in ((low, "srcp"), (high, "srcn")):
+        stub(canvas, point.x, point.y, mid_tracks.y[net])
+
+    # input pair, ABBA islands
+    islands = []
+    x = xc - (4 * 2.73 + 3 * 1.0) / 2
+    for kind in PAIR_ORDER:
+        island = mos(canvas, x, PAIR_Y, 4.0, 0.3, 4, bar="bottom")
+        source, drain = ("srcp", "outn") if kind == "A" else ("srcn", "outp")
+        for index, sx in enumerate(island.strips):
+            stub(canvas, sx, PAIR_Y + 3.5, pair_tracks.y[source if index % 2 == 0 else drain])
+        bar_x = (island.bar[0] + island.bar[2]) / 2
+        bar_y = (island.bar[1] + island.bar[3]) / 2
+        if kind == "A":
+            via1(canvas, bar_x, bar_y)
+        else:
+            stub(canvas, bar_x, bar_y, bar_y - TRACK)
+        islands.append(island)
+        x += 2.73 + 1.0
+    inputs = {"inp": bar_y, "inn": bar_y - TRACK}
+
+    # loads between dummies, inside a substrate ring
+    ptap(canvas, origin, RING_LOW, origin + STAGE_WIDTH, RING_LOW + 0.41, metal=False)
+    ptap(canvas, origin, RING_HIGH, origin + STAGE_WIDTH, RING_HIGH + 0.41, metal=False)
+    ptap(canvas, origin, RING_LOW + 0.41, origin + 0.41, RING_HIGH, metal=False)
+    ptap(canvas, origin + STAGE_WIDTH - 0.41, RING_LOW + 0.41, origin + STAGE_WIDTH, RING_HIGH, metal=False)
+    outputs = {}
+    for index, net in enumerate(LOAD_ORDER):
+        rx = origin + LOAD_X0 + index * RES_PITCH
+        low, high = resistor(canvas, rx, LOAD_Y, 5.73, 11.35, metal=(net != "dummy"))
+        if net == "dummy":
+            canvas.box(LI, rx, RING_LOW + 0.2, rx + 5.73, LOAD_Y + 1.0)
+            canvas.box(LI, rx, high[1], rx + 5.73, RING_HIGH + 0.2)
+            continue
+        column = (rx + 0.5, rx + 2.46) if rx < xc else (rx + 3.27, rx + 5.23)
+        canvas.box(MET1, column[0], pair_tracks.y[net] - 0.16, column[1], low[1])
+        via1_row(canvas, column[0], column[1], pair_tracks.y[net])
+        canvas.box(MET1, rx + 0.5, high[1], rx + 5.23, VDD_RAIL[1])
+        outputs[net] = column[0]
+
+    # ring to vss through the centre dummy
+    mcon(canvas, xc, RING_LOW + 0.205, li=False)
+    stack(canvas, xc, RING_LOW + 0.205, MET3)
+    stack(canvas, xc, sum(VSS_RAIL) / 2, MET3)
+    vwire(canvas, MET3, xc, sum(VSS_RAIL) / 2, RING_LOW + 0.205, 0.5)
+
+    # source tracks and their met3
+    for channel in (tail_tracks, mid_tracks, pair_tracks):
+        for net in ("srcp", "srcn"):
+            channel.track(canvas, net, left - 0.25, right + 0.25)
+            via2(canvas, source_x[net], channel.y[net])
+    for net in ("srcp", "srcn"):
+        vwire(canvas, MET3, source_x[net], tail_tracks.y[net], pair_tracks.y[net], 0.5)
+
+    return {
+        "inputs": inputs,
+        "outputs": {net: pair_tracks.y[net] for net in ("outp", "outn")},
+        "output_x": min(outputs.values()) + 0.5,
+        "input_x": max(island.bar[2] for island in islands),
+        "right": right,
+    }
+
+
+# ---------------------------------------------------------------------------
+# Trim DAC geometry, core um
+# ---------------------------------------------------------------------------
+BITS        = ["0", "1", "2", "3", "4", "5", "h"]
+SWITCH_W    = {"0": 0.42, "1": 0.42, "2": 0.84, "3": 0.84, "4": 1.68, "5": 1.68, "h": 0.42}
+DRIVER_ROW  = 0.4             # inverters flipped onto the vss rail
+PIN_Y       = DRIVER_ROW - 1.19
+VPWR_Y      = DRIVER_ROW - 2.72
+SWITCH_TOP  = -3.9
+GROUP_PITCH = 3.22            # two inverters and a tap cell
+
+ARRAY_X0    = 12.0
+CELL_PITCH  = 11.51           # two units sharing a source
+ARRAY_COLS  = 9
+ARRAY_ROWS  = 4
+ARRAY_TOP   = -17.2
+
+
+def unit_map():
+    """Bit of each active unit, (row, column) over a 4 x 16 grid.
+
+    Units sit in pairs mirrored through the array centre, so every bit of
+    two or more units has its centroid there. Bit 5 takes one checkerboard,
+    bit 4 half of the other, and the small bits the pairs nearest the centre.
+    """
+    rows, columns = ARRAY_ROWS, 2 * ARRAY_COLS - 2
+    bits = {}
+
+    def pair(row, column, bit, mirror_bit=None):
+        bits[(row, column)] = bit
+        bits[(rows - 1 - row, columns - 1 - column)] = bit if mirror_bit is None else mirror_bit
+
+    for row in range(rows // 2):
+        for column in range(columns):
+            if (row + column) % 2 == 0:
+                pair(row, column, "5")
+            elif column % 4 in (1, 2):
+                pair(row, column, "4")
+    rest = sorted((key for key in ((r, c) for r in range(rows // 2) for c in range(columns)) if key not in bits),
+                  key=lambda key: (abs(key[1] - (columns - 1) / 2) + abs(key[0] - (rows - 1) / 2), key))
+    for key, bit in zip(rest, ["0", "1", "2", "2", "3", "3", "3", "3"]):
+        if bit == "0":
+            pair(*key, "0", "h")
+        else:
+            pair(*key, bit)
+    return bits
+
+
+def dac(canvas, layout, top, group_x0, link_p, link_n, vbn_x, vss_x, vdd_x):
+    switch_tracks = Channel(-6.3, ["ioutp", "ioutn", "vdd"] + [f"unit{b}" for b in BITS])
+    bit_tracks = Channel(-12.6, [f"d{b}" for b in BITS[:6]] + ["done"])
+    unit_x = {f"unit{b}": ARRAY_X0 - 1.0 - index * 1.0 for index, b in enumerate(BITS)}
+    inputs = {}
+
+    # bit drivers and steering switches, one group a bit
+    place_kit_cell(layout, top, TAPCELL, group_x0, DRIVER_ROW, mirror=True)
+    for index, bit in enumerate(BITS):
+        gx = group_x0 + 0.46 + index * GROUP_PITCH
+        place_kit_cell(layout, top, INVERTER, gx, DRIVER_ROW, mirror=True)
+        place_kit_cell(layout, top, INVERTER, gx + 1.38, DRIVER_ROW, mirror=True)
+        place_kit_cell(layout, top, TAPCELL, gx + 2.76, DRIVER_ROW, mirror=True)
+        data = f"d{bit}" if bit != "h" else "done"
+
+        mcon(canvas, gx + 0.445, PIN_Y, li=False)
+        stack(canvas, gx + 0.445, PIN_Y, MET3)
+        via2(canvas, gx + 0.445, bit_tracks.y[data])
+        vwire(canvas, MET3, gx + 0.445, bit_tracks.y[data], PIN_Y, 0.5)
+        inputs[data] = gx + 0.445
+
+        mcon(canvas, gx + 0.905, PIN_Y, li=False)
+        mcon(canvas, gx + 1.825, PIN_Y, li=False)
+        hwire(canvas, MET1, gx + 0.905, gx + 1.825, PIN_Y, 0.29)
+        mcon(canvas, gx + 2.285, PIN_Y, li=False)
+
+        width = SWITCH_W[bit]
+        switch = mos(canvas, gx + 0.99, SWITCH_TOP - width, width, 0.15, 2, heads=True, spread={1: 0.77})
+        head_y = SWITCH_TOP + 0.415
+        for head_x in (gx + 1.365, gx + 2.285):
+            stack(canvas, head_x, PIN_Y, MET3)
+            stack(canvas, head_x, head_y, MET3)
+            vwire(canvas, MET3, head_x, head_y, PIN_Y, 0.5)
+        nets = ["ioutn", f"unit{bit}", "ioutp" if bit != "h" else "vdd"]
+        for sx, net in zip(switch.strips, nets):
+            stub(canvas, sx, SWITCH_TOP - width / 2, switch_tracks.y[net])
+    group_x1 = group_x0 + 0.46 + len(BITS) * GROUP_PITCH
+
+    # supply of the drivers and the done switch
+    hwire(canvas, MET1, group_x1 - 0.2, vdd_x + 0.3, VPWR_Y, 0.48)
+    stack(canvas, vdd_x, VPWR_Y, MET3)
+    switch_tracks.track(canvas, "vdd", group_x1 - 1.0, vdd_x + 0.25)
+    via2(canvas, vdd_x, switch_tracks.y["vdd"])
+
+    # switch tracks to the stage 1 outputs and the unit wires
+    switch_tracks.track(canvas, "ioutp", link_p - 0.25, group_x1)
+    switch_tracks.track(canvas, "ioutn", link_n - 0.25, group_x1)
+    via2(canvas, link_p, switch_tracks.y["ioutp"])
+    via2(canvas, link_n, switch_tracks.y["ioutn"])
+    for net, x in unit_x.items():
+        switch_tracks.track(canvas, net, x - 0.25, group_x1)
+        via2(canvas, x, switch_tracks.y[net])
+
+    # unit array, dummy rows above and below
+    bits = unit_map()
+    y = ARRAY_TOP
+    last_track = {}
+    for row in range(-1, ARRAY_ROWS + 1):
+        active = 0 <= row < ARRAY_ROWS
+        diff_y = y - 0.58 - 1.0
+        cells = []
+        for column in range(ARRAY_COLS):
+            cells.append(mos(canvas, ARRAY_X0 + column * CELL_PITCH, diff_y, 1.0, 5.0, 2, bar="open"))
+        gates = [gate for cell in cells for gate in cell.gates]
+        bar_y = y - 0.33
+        canvas.box(NSDM, cells[0].x0 - 0.13, diff_y - 0.13, cells[-1].x1 + 0.13, diff_y + 1.13)
+        canvas.box(NPC, gates[0][0] - 0.1, bar_y - 0.02, gates[-1][1] + 0.1, bar_y + 0.35)
+        if active:
+            tracks = Channel(diff_y - 0.7, [f"unit{b}" for b in BITS])
+            rail_top = tracks.bottom() - 0.3
+            gate_bar(canvas, gates[0][0], bar_y, gates[0][1])
+            gate_bar(canvas, gates[1][0], bar_y, gates[-2][1])
+            gate_bar(canvas, gates[-1][0], bar_y, gates[-1][1])
+            via1(canvas, gates[1][0] + 0.3, bar_y + 0.165)
+            hwire(canvas, MET2, vbn_x - 0.25, gates[1][0] + 0.3, bar_y + 0.165)
+            via2(canvas, vbn_x, bar_y + 0.165)
+            last_bar = bar_y + 0.165
+        else:
+            rail_top = diff_y - 0.5
+            gate_bar(canvas, gates[0][0], bar_y, gates[-1][1])
+
+        # dummy gates to their outer strips
+        for cell, side in ((cells[0], 0), (cells[-1], -1)):
+            sx = cell.strips[side]
+            gate = cell.gates[side]
+            inner = gate[0] + 0.2 if side == 0 else gate[1] - 0.2
+            canvas.box(MET1, min(sx - STUB / 2, inner), diff_y + 0.5, max(sx + STUB / 2, inner), bar_y + 0.33)
+
+        for column, cell in enumerate(cells):
+            for index, sx in enumerate(cell.strips):
+                unit = 2 * column + (0 if index == 0 else 1)
+                bit = bits.get((row, unit - 1)) if active and index != 1 else None
+                if bit is None or unit in (0, 2 * ARRAY_COLS - 1):
+                    vwire(canvas, MET1, sx, rail_top - 0.1, diff_y + 0.5, STUB)
+                else:
+                    stub(canvas, sx, diff_y + 0.5, tracks.y[f"unit{bit}"])
+        if active:
+            for net, x in unit_x.items():
+                tracks.track(canvas, net, x - 0.25, cells[-1].x1 - 0.3)
+                via2(canvas, x, tracks.y[net])
+                last_track[net] = tracks.y[net]
+
+        # substrate rail
+        rail_bottom = rail_top - 0.8
+        ptap(canvas, ARRAY_X0 - 0.3, rail_bottom + 0.195, cells[-1].x1 + 0.3, rail_top - 0.195)
+        hwire(canvas, MET1, ARRAY_X0 - 0.3, vss_x + 0.2, (rail_top + rail_bottom) / 2, 0.8)
+        via1(canvas, vss_x, (rail_top + rail_bottom) / 2)
+        lowest_rail = (rail_top + rail_bottom) / 2
+        y = rail_bottom - 0.4
+
+    for net, x in unit_x.items():
+        vwire(canvas, MET3, x, last_track[net], switch_tracks.y[net], 0.5)
+    return {
+        "bit_tracks": bit_tracks,
+        "inputs": inputs,
+        "vbn_low": last_bar,
+        "vss_low": lowest_rail,
+        "bottom": y,
+        "group_x1": group_x1,
+    }
+
+
+# ---------------------------------------------------------------------------
+# Core
+# ---------------------------------------------------------------------------
+CORE_X0 = -4.0
+PORTS   = ["vdd", "vss", "sigp", "sign", "vctrl", "vbn", "d0", "d1", "d2", "d3", "d4", "d5",
+           "done", "outp", "outn"]
+
+
+def core(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ennlux_core")
+    canvas = Canvas(layout, top)
+    origins = [index * STAGE_PITCH for index in range(3)]
+    core_x1 = origins[-1] + STAGE_WIDTH + SOURCE_WIRE + 2.0
+    vbn_x, vctrl_y = -2.5, 9.165
+    vbn_y = TAIL_Y + 5.0 + 0.25 + 0.165
+
+    # stages and the links between them
+    stages = [stage(canvas, origin, f"stage{index + 1}") for index, origin in enumerate(origins)]
+    links = []
+    for index, info in enumerate(stages):
+        if index == 0:
+            left = {"inp": CORE_X0, "inn": CORE_X0}
+        else:
+            left = {"inp": links[-1]["p"] - 0.25, "inn": links[-1]["n"] - 0.25}
+        for net in ("inp", "inn"):
+            hwire(canvas, MET2, left[net], info["input_x"], info["inputs"][net])
+        if index < 2:
+            link = {"p": info["right"] + LINK_P, "n": info["right"] + LINK_N}
+            right = {"outp": link["p"] + 0.25, "outn": link["n"] + 0.25}
+        else:
+            link = None
+            right = {"outp": core_x1, "outn": core_x1}
+        for net in ("outp", "outn"):
+            hwire(canvas, MET2, info["output_x"], right[net], info["outputs"][net])
+        if link:
+            nxt = stages[index + 1]
+            for side, out, inp in (("p", "outp", "inp"), ("n", "outn", "inn")):
+                low = nxt["inputs"][inp]
+                if index == 0:
+                    low = -6.3 if side == "p" else -6.92
+                via2(canvas, link[side], info["outputs"][out])
+                via2(canvas, link[side], nxt["inputs"][inp])
+                vwire(canvas, MET3, link[side], low, info["outputs"][out], 0.5)
+            links.append(link)
+
+    # rails and gate straps across the core
+    group_x0 = links[0]["n"] + 0.93
+    ptap_gap = (group_x0 - 0.8, group_x0 + 0.46 + 7 * GROUP_PITCH + 0.8)
+    hwire(canvas, MET1, CORE_X0, core_x1, sum(VSS_RAIL) / 2, VSS_RAIL[1] - VSS_RAIL[0])
+    ptap(canvas, CORE_X0 + 0.5, 0.2, ptap_gap[0], 0.61)
+    ptap(canvas, ptap_gap[1], 0.2, core_x1 - 0.5, 0.61)
+    hwire(canvas, MET1, CORE_X0, core_x1, sum(VDD_RAIL) / 2, VDD_RAIL[1] - VDD_RAIL[0])
+    hwire(canvas, MET1, CORE_X0, core_x1, vbn_y, 0.33)
+    hwire(canvas, MET1, CORE_X0, core_x1, vctrl_y, 0.33)
+
+    # trim DAC below the stages
+    vdd_x = group_x0 + 0.46 + 7 * GROUP_PITCH + 0.8
+    vss_x = ARRAY_X0 + ARRAY_COLS * CELL_PITCH + 1.0
+    trim = dac(canvas, layout, top, group_x0, links[0]["p"], links[0]["n"], vbn_x, vss_x, vdd_x)
+    stack(canvas, vdd_x, sum(VDD_RAIL) / 2, MET3)
+    vwire(canvas, MET3, vdd_x, -6.3 - 2 * TRACK, sum(VDD_RAIL) / 2, 0.5)
+    stack(canvas, vbn_x, vbn_y, MET3)
+    vwire(canvas, MET3, vbn_x, trim["vbn_low"], vbn_y, 0.5)
+    via1(canvas, vss_x, sum(VSS_RAIL) / 2)
+    vwire(canvas, MET2, vss_x, trim["vss_low"], sum(VSS_RAIL) / 2, 0.32)
+    for net, x in trim["inputs"].items():
+        trim["bit_tracks"].track(canvas, net, CORE_X0, x + 0.25)
+
+    # port labels
+    canvas.label(MET1, "vdd", CORE_X0 + 0.3, sum(VDD_RAIL) / 2)
+    canvas.label(MET1, "vss", CORE_X0 + 0.3, sum(VSS_RAIL) / 2)
+    canvas.label(MET2, "sigp", CORE_X0 + 0.3, stages[0]["inputs"]["inp"])
+    canvas.label(MET2, "sign", CORE_X0 + 0.3, stages[0]["inputs"]["inn"])
+    canvas.label(MET1, "vctrl", CORE_X0 + 0.3, vctrl_y)
+    canvas.label(MET1, "vbn", CORE_X0 + 0.3, vbn_y)
+    for net in trim["inputs"]:
+        canvas.label(MET2, net, CORE_X0 + 0.3, trim["bit_tracks"].y[net])
+    canvas.label(MET2, "outp", core_x1 - 0.3, stages[2]["outputs"]["outp"])
+    canvas.label(MET2, "outn", core_x1 - 0.3, stages[2]["outputs"]["outn"])
+
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path)
+    box = top.dbbox()
+    print(f"ennlux_core: {box.width():.2f} x {box.height():.2f} um -> {path}")
+
+
+if __name__ == "__main__":
+    core(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ennlux_core.gds")
