@@ -9,10 +9,4 @@ xstage3 vdd vss s2p   s2n   outp  outn  vctrl vbn ennlux_stage
 
 * trim into the first stage's loads
 xdac    vdd vss d0 d1 d2 d3 d4 d5 done s1p s1n vbn ennlux_dac
-
-* wire between stages
-cw1p    s1p   vss 10f
-cw1n    s1n   vss 10f
-cw2p    s2p   vss 10f
-cw2n    s2n   vss 10f
 .ends ennlux_core

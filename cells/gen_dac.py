@@ -5,7 +5,8 @@
 import sys
 
 BITS = 6
-DUMMIES = 2
+# a dummy row above and below the 4 x 16 array, one dummy at each row end
+DUMMIES = 2 * 18 + 4 * 2
 
 UNIT = "sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58"
 
@@ -54,16 +55,9 @@ def main(path):
     lines += ["", "* half-LSB unit"]
     lines.append(f"xuh     unith vbn vss vss {UNIT}")
 
-    lines += ["", "* dummies at the array ends"]
+    lines += ["", "* dummies around the array"]
     for index in range(DUMMIES):
-        lines.append(f"xdum{index}    vss   vss vss vss {UNIT}")
-
-    lines += ["", "* wire"]
-    for bit in range(BITS):
-        lines.append(f"cwu{bit}    unit{bit} vss {2 + 2 * bit}f")
-    lines.append("cwuh    unith vss 2f")
-    lines.append("cwop    ioutp vss 15f")
-    lines.append("cwon    ioutn vss 15f")
+        lines.append(f"xdum{index:<4d} vss   vss vss vss {UNIT}")
     lines.append(".ends ennlux_dac")
 
     with open(path, "w") as handle:
