@@ -3,15 +3,18 @@
 # ---------------------------------------------------------------------------
 IVERILOG ?= iverilog
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF  ?= signoff
 CONFIG   := signoff/ennlux.toml
+CONFIGS  := signoff/ennlux.toml signoff/core.toml
 
 RTL_VVP  := build/rtl/ennlux_sar.vvp
 DAC      := cells/ennlux_dac.spice
+CORE_GDS := build/gds/ennlux_core.gds
 
-.PHONY: all rtl dac test channel signoff check clean
+.PHONY: all rtl dac gds layout-png test channel signoff check clean
 
-all: rtl dac
+all: rtl dac gds
 
 rtl: $(RTL_VVP)
 
@@ -26,6 +29,13 @@ dac:
 	$(PYTHON) cells/gen_dac.py build/cells/ennlux_dac.spice
 	cmp build/cells/ennlux_dac.spice $(DAC)
 
+# the core's layout, drawn by klayout.db; redrawn every time as it takes a second
+gds:
+	$(KLAYOUT_PYTHON) layout/ennlux_core.py $(CORE_GDS)
+
+layout-png: gds
+	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/layout.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -36,7 +46,9 @@ channel: rtl
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-check: all test signoff
+# every configuration, one after the other
+check: all test
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

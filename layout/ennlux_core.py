@@ -139,13 +139,15 @@ class Island:
         self.x0 = self.x1 = self.y0 = self.y1 = 0.0
 
 
-def mos(canvas, x, y, width, length, fingers, bar="top", spread=None, heads=False):
+def mos(canvas, x, y, width, length, fingers, bar="top", spread=None, heads=False, dummies=False):
     """nfet_01v8 island at lower-left (x, y), fingers sharing strips.
 
     bar joins every gate through poly, li and met1 above ("top") or below
     ("bottom") the diffusion; "open" leaves the gates ready for a bar that
     the caller draws. heads gives each gate its own contact on the top side
-    instead. spread widens inner strips, by strip index.
+    instead. spread widens inner strips, by strip index. dummies adds a
+    floating poly finger beyond each end, so the outer gates etch as the
+    inner ones do.
     """
     spread = spread or {}
     strips, gates = [x + 0.145], []
@@ -191,6 +193,9 @@ def mos(canvas, x, y, width, length, fingers, bar="top", spread=None, heads=Fals
             canvas.box(POLY, gx0, y - 0.13, gx1, y + width + 0.25)
         else:
             canvas.box(POLY, gx0, y - 0.25, gx1, y + width + 0.13)
+    if dummies:
+        for dx in (island.x0 - 0.1 - length, island.x1 + 0.1):
+            canvas.box(POLY, dx, y - 0.13, dx + length, y + width + 0.13)
     if bar in ("top", "bottom") and not heads:
         bar_y0 = y + width + 0.25 if bar == "top" else y - 0.25 - 0.33
         island.bar = gate_bar(canvas, gates[0][0], bar_y0, gates[-1][1])
@@ -300,6 +305,7 @@ VDD_RAIL    = (42.4, 43.4)
 
 TAIL_ORDER  = "ABBAABBAABBA"    # pairs of tail fingers, A srcp and B srcn
 PAIR_ORDER  = "ABBA"            # input pair islands, A xm1 and B xm2
+PAIR_GAP    = 1.2
 LOAD_ORDER  = ["dummy", "outp", "dummy", "outn", "dummy"]
 
 
@@ -316,7 +322,7 @@ def stage(canvas, origin, name):
     # tails, common centroid in finger pairs
     fingers = 2 * len(TAIL_ORDER)
     tail_width = 0.6 + fingers * 1.0 + (fingers - 1) * 0.31
-    tail = mos(canvas, xc - tail_width / 2, TAIL_Y, 5.0, 1.0, fingers, bar="top")
+    tail = mos(canvas, xc - tail_width / 2, TAIL_Y, 5.0, 1.0, fingers, bar="top", dummies=True)
     for index, sx in enumerate(tail.strips):
         if index % 2 == 0:
             vwire(canvas, MET1, sx, VSS_RAIL[1] - 0.1, TAIL_Y + 0.5, STUB)
@@ -326,7 +332,7 @@ def stage(canvas, origin, name):
 
     # degeneration triode and its parallel resistor
     triode_width = 0.6 + 5 * 0.15 + 4 * 0.31
-    triode = mos(canvas, xc - 4.0 - triode_width / 2, TRIODE_Y, 4.0, 0.15, 5, bar="bottom")
+    triode = mos(canvas, xc - 4.0 - triode_width / 2, TRIODE_Y, 4.0, 0.15, 5, bar="bottom", dummies=True)
     for index, sx in enumerate(triode.strips):
         net = "srcp" if index % 2 == 0 else "srcn"
         stub(canvas, sx, TRIODE_Y + 3.5, mid_tracks.y[net])
@@ -340,9 +346,9 @@ def stage(canvas, origin, name):
 
     # input pair, ABBA islands
     islands = []
-    x = xc - (4 * 2.73 + 3 * 1.0) / 2
+    x = xc - (4 * 2.73 + 3 * PAIR_GAP) / 2
     for kind in PAIR_ORDER:
-        island = mos(canvas, x, PAIR_Y, 4.0, 0.3, 4, bar="bottom")
+        island = mos(canvas, x, PAIR_Y, 4.0, 0.3, 4, bar="bottom", dummies=True)
         source, drain = ("srcp", "outn") if kind == "A" else ("srcn", "outp")
         for index, sx in enumerate(island.strips):
             stub(canvas, sx, PAIR_Y + 3.5, pair_tracks.y[source if index % 2 == 0 else drain])
@@ -353,7 +359,7 @@ def stage(canvas, origin, name):
         else:
             stub(canvas, bar_x, bar_y, bar_y - TRACK)
         islands.append(island)
-        x += 2.73 + 1.0
+        x += 2.73 + PAIR_GAP
     inputs = {"inp": bar_y, "inn": bar_y - TRACK}
 
     # loads between dummies, inside a substrate ring
