@@ -5,6 +5,12 @@ ennlux core: bandwidth of the drawn core alone
 .option num_threads=1
 
 * ---------------------------------------------------------------------------
+* include: bias and followers are fixtures here, as schematics
+* ---------------------------------------------------------------------------
+.include $ROOT/cells/ennlux_bias.spice
+.include $ROOT/cells/ennlux_follower.spice
+
+* ---------------------------------------------------------------------------
 * supplies and references
 * ---------------------------------------------------------------------------
 vsup    vdd_s   0       {vdd}
