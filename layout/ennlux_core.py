@@ -296,6 +296,7 @@ LINK_N      = 2.2
 
 VSS_RAIL    = (0.0, 0.8)
 TAIL_Y      = 2.6
+VCTRL_Y     = 8.59          # strap between the tail bar and the triode bar
 TRIODE_Y    = 9.58
 PAIR_Y      = 16.635
 RING_LOW    = 24.0
@@ -336,6 +337,7 @@ def stage(canvas, origin, name):
     for index, sx in enumerate(triode.strips):
         net = "srcp" if index % 2 == 0 else "srcn"
         stub(canvas, sx, TRIODE_Y + 3.5, mid_tracks.y[net])
+    canvas.box(MET1, triode.bar[0], VCTRL_Y, triode.bar[2], triode.bar[3])
     saved = canvas.trans
     canvas.trans = db.DTrans(db.DTrans.R270, db.DVector(xc + 1.0, TRIODE_Y + 2.345))
     low, high = resistor(canvas, 0, 0, 0.69, 2.6)
@@ -589,7 +591,7 @@ def core(path):
     canvas = Canvas(layout, top)
     origins = [index * STAGE_PITCH for index in range(3)]
     core_x1 = origins[-1] + STAGE_WIDTH + SOURCE_WIRE + 2.0
-    vbn_x, vctrl_y = -2.5, 9.165
+    vbn_x = -2.5
     vbn_y = TAIL_Y + 5.0 + 0.25 + 0.165
 
     # stages and the links between them
@@ -629,7 +631,7 @@ def core(path):
     ptap(canvas, ptap_gap[1], 0.2, core_x1 - 0.5, 0.61)
     hwire(canvas, MET1, CORE_X0, core_x1, sum(VDD_RAIL) / 2, VDD_RAIL[1] - VDD_RAIL[0])
     hwire(canvas, MET1, CORE_X0, core_x1, vbn_y, 0.33)
-    hwire(canvas, MET1, CORE_X0, core_x1, vctrl_y, 0.33)
+    hwire(canvas, MET1, CORE_X0, core_x1, VCTRL_Y, 0.33)
 
     # trim DAC below the stages
     vdd_x = group_x0 + 0.46 + 7 * GROUP_PITCH + 0.8
@@ -649,7 +651,7 @@ def core(path):
     canvas.label(MET1, "vss", CORE_X0 + 0.3, sum(VSS_RAIL) / 2)
     canvas.label(MET2, "sigp", CORE_X0 + 0.3, stages[0]["inputs"]["inp"])
     canvas.label(MET2, "sign", CORE_X0 + 0.3, stages[0]["inputs"]["inn"])
-    canvas.label(MET1, "vctrl", CORE_X0 + 0.3, vctrl_y)
+    canvas.label(MET1, "vctrl", CORE_X0 + 0.3, VCTRL_Y)
     canvas.label(MET1, "vbn", CORE_X0 + 0.3, vbn_y)
     for net in trim["inputs"]:
         canvas.label(MET2, net, CORE_X0 + 0.3, trim["bit_tracks"].y[net])
