@@ -310,7 +310,7 @@ PAIR_GAP    = 1.2
 LOAD_ORDER  = ["dummy", "outp", "dummy", "outn", "dummy"]
 
 
-def stage(canvas, origin, name):
+def stage(canvas, origin):
     """One split-tail stage. Returns the x of its wires for linking."""
     xc = origin + STAGE_WIDTH / 2
     left = origin - SOURCE_WIRE
@@ -595,7 +595,7 @@ def core(path):
     vbn_y = TAIL_Y + 5.0 + 0.25 + 0.165
 
     # stages and the links between them
-    stages = [stage(canvas, origin, f"stage{index + 1}") for index, origin in enumerate(origins)]
+    stages = [stage(canvas, origin) for origin in origins]
     links = []
     for index, info in enumerate(stages):
         if index == 0:
