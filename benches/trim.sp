@@ -1,15 +1,14 @@
-ennlux trim: offset search, comparator trip point and forced codes
+ennlux trim: offset search with seeded noise, comparator trip point and forced codes
 * ---------------------------------------------------------------------------
-* trim.sp : search, comparator trip point and forced codes
+* trim.sp : search with noise, trip point and forced codes
 * ---------------------------------------------------------------------------
+* Run by trim.py, which sets noise_sigma from trim_noise.sp first.
 
 * ---------------------------------------------------------------------------
 * include
 * ---------------------------------------------------------------------------
-.include $ROOT/benches/lib/sipm.spice
+.include $ROOT/benches/lib/trim_channel.spice
 .include $ROOT/benches/lib/sar.spice
-.include $ROOT/cells/ennlux_core.spice
-.include $ROOT/cells/ennlux_channel.spice
 
 * ---------------------------------------------------------------------------
 * options
@@ -21,21 +20,13 @@ ennlux trim: offset search, comparator trip point and forced codes
 * ---------------------------------------------------------------------------
 * Clock edges rise at 0.1 us + k 20 ns and the run starts from the operating
 * point, with the sensor charged. The search is released at 0.21 us, its first
-* trial code is applied at 0.84 us and it ends at 2.04 us. After it, test_en
-* fires the comparator on every third clock edge (2.12 us + k 60 ns), as the
-* search does, so its kickback leaves the same memory on the input filter.
-* From 2.10 us to 5.06 us a slow input current sweeps the outputs through
-* the trip point around the searched code. From 5.07 us every code is forced
-* in turn through load and code_in, one every 60 ns, from 0 to 63, and
-* applied on the edge 40 ns before a firing.
-vsup    vdd_s   0       {vdd}
-rsup    vdd_s   vdd     0.5
-cdec    vdd     0       1n
-ibias   vdd     ibias   20u
-vvctrl  vctrl_s 0       1.8
-rvctrl  vctrl_s vctrl   1k
-vclk    clk_s   0       pulse(0 {vdd} 0.1u 100p 100p 9.9n 20n)
-rclk    clk_s   clk     50
+* trial code is applied at 0.84 us and it ends at 2.04 us, with noise on the
+* outputs until 2.05 us. After it, test_en fires the comparator on every third
+* clock edge (2.12 us + k 60 ns), as the search does, so its kickback leaves
+* the same memory on the input filter. From 2.10 us to 5.06 us a slow input
+* current sweeps the outputs through the trip point around the searched code.
+* From 5.07 us every code is forced in turn through load and code_in, one
+* every 60 ns, from 0 to 63, and applied on the edge 40 ns before a firing.
 vrst    rst_s   0       pwl(0 0 0.21u 0 0.211u {vdd})
 rrst    rst_s   rst_n   1k
 vtest   test_s  0       pulse(0 {vdd} 2.105u 100p 100p 19.8n 60n)
@@ -52,22 +43,12 @@ vci5    ci5     0       pulse(0 {vdd} 6.99u 100p 100p 1919.9n 3840n)
 * trip sweep, about +-20 mV at the outputs
 itrip   in      0       pwl(0 0 2.09u 0 2.10u 1.2u 5.06u -1.2u 5.07u 0)
 
-xsup    cathode 0       sipm_supply
-xsipm   cathode in      cell    sipm
-
 * ---------------------------------------------------------------------------
-* DUT
+* logic
 * ---------------------------------------------------------------------------
-xdut    vdd 0 in vctrl ibias clk clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb ennlux_channel
-clp     outp    0       0.5p
-cln     outn    0       0.5p
-
+* the comparator keeps firing after the search while test_en is high
 xlogic  vdd 0 clk_logic rst_n comp load ci0 ci1 ci2 ci3 ci4 ci5 d0 d1 d2 d3 d4 d5 search_en done
 +       ennlux_sar_logic supply={vdd}
-xdone   done 0 0 vdd vdd done_b sky130_fd_sc_hd__inv_1
-
-* the comparator keeps firing after the search while test_en is high
-xtest   search_en test_en 0 0 vdd vdd comp_en sky130_fd_sc_hd__or2_1
 
 * ---------------------------------------------------------------------------
 * control
@@ -75,10 +56,11 @@ xtest   search_en test_en 0 0 vdd vdd comp_en sky130_fd_sc_hd__or2_1
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd outp outn comp d0 d1 d2 d3 d4 d5
+save vdd outp outn comp d0 d1 d2 d3 d4 d5 xdut.xcmp.filtp xdut.xcmp.filtn
 tran 0.5n 8.95u
 let vdiff = v(outp) - v(outn)
+let vfilt = v(xdut.xcmp.filtp) - v(xdut.xcmp.filtn)
 let supply = v(vdd)
-wrdata trim.txt vdiff supply comp d0 d1 d2 d3 d4 d5
+wrdata trim.txt vdiff vfilt supply comp d0 d1 d2 d3 d4 d5
 .endc
 .end

@@ -19,14 +19,21 @@ TRAIN_PULSES   = 10
 PEAK_SPAN      = 60e-9
 
 # trim: search, trip sweep, forced codes
-TRIM_START     = 0.84e-6
-TRIM_DONE      = 2.07e-6
-TRIM_SWEEP     = (2.12e-6, 5.06e-6)
-TRIM_FORCED    = 5.1385e-6
-TRIM_SLOT      = 60e-9
-TRIM_FIRE_EVERY = 60e-9
+TRIM_START       = 0.84e-6
+TRIM_DONE        = 2.07e-6
+TRIM_SWEEP       = (2.12e-6, 5.06e-6)
+TRIM_SLOT        = 60e-9
+TRIM_FIRE_EVERY  = 60e-9
 TRIM_FORCED_FIRE = 5.12e-6
-DECISION_DELAY = 10e-9
+DECISION_DELAY   = 10e-9
+
+# noise is checked while the logic waits at code 32 with the comparator idle
+TRIM_QUIET       = (0.30e-6, 0.82e-6)
+
+# The comparator's kickback rings on the outputs for about 10 ns after each
+# firing and its reset, so outputs are read just before a firing, where the
+# comparator itself samples them.
+READ_LEAD        = 0.5e-9
 
 # channel: first search with dark pulses, train, second search without
 CHANNEL_VALID     = 1.1e-6
@@ -35,6 +42,13 @@ CHANNEL_CODE      = 5.97e-6
 CHANNEL_IDLE      = (6.0e-6, 6.1e-6)
 CHANNEL_TRAIN     = 6.2e-6
 CHANNEL_REFERENCE = 10.27e-6
+
+# dark: codes held after the reference, Poisson-train and MSB-burst searches
+DARK_HELD = {
+    "reference": 2.20e-6,
+    "poisson":   4.40e-6,
+    "burst":     6.50e-6,
+}
 
 
 def run_folder():
@@ -87,16 +101,21 @@ def bit_names():
 
 
 def trim(folder):
-    names = ["time", "vdiff", "supply", "comp"] + bit_names()
+    spectrum = read_wrdata(folder / "trim_noise.txt", ["frequency", "output", "input"])
+    target, sigma = trim_figures.injection_sigma(
+        spectrum["frequency"], spectrum["output"], spectrum["input"], trim_figures.NOISE_HOLD)
+
+    names = ["time", "vdiff", "vfilt", "supply", "comp"] + bit_names()
     data = read_wrdata(folder / "trim.txt", names)
     time, supply = data["time"], data["supply"]
+    injected = trim_figures.window_rms(time, data["vfilt"], *TRIM_QUIET)
     code = search.codes(supply, [data[name] for name in bit_names()])
     searched = search.code_at(time, code, TRIM_DONE)
 
-    # forced codes, read just before each slot ends
+    # forced codes, each read just before its firing
     outputs = {}
     for slot in range(trim_figures.CODES):
-        instant = TRIM_FORCED + slot * TRIM_SLOT
+        instant = TRIM_FORCED_FIRE + slot * TRIM_SLOT - READ_LEAD
         held = search.code_at(time, code, instant)
         if held != slot:
             raise MeasurementError(f"code {held} is held where {slot} was forced")
@@ -105,7 +124,7 @@ def trim(folder):
     # trip point from the sweep around the searched code, else from the forced codes
     edges = [TRIM_SWEEP[0] + index * TRIM_FIRE_EVERY
              for index in range(round((TRIM_SWEEP[1] - TRIM_SWEEP[0]) / TRIM_FIRE_EVERY) + 1)]
-    values = [1e3 * search.value_at(time, data["vdiff"], edge) for edge in edges]
+    values = [1e3 * search.value_at(time, data["vdiff"], edge - READ_LEAD) for edge in edges]
     high = search.decisions(time, data["comp"], supply, [edge + DECISION_DELAY for edge in edges])
     try:
         trip_mv = search.trip_point(values, high)
@@ -129,6 +148,11 @@ def trim(folder):
     print_figure("untrimmed_fs", result["untrimmed_fs"])
     print_figure("settle_clocks", trim_figures.settle_clocks(
         [change for change in changes if change < TRIM_DONE], TRIM_START))
+
+    # .noise estimate at the filtered inputs and what the injection gave there
+    print_figure("noise_rms_mv", 1e3 * target)
+    print_figure("noise_injected_mv", 1e3 * injected)
+    print_figure("noise_sigma_ua", 1e6 * sigma)
 
 
 def channel(folder):
@@ -159,6 +183,20 @@ def channel(folder):
     print_figure("trimmed_mv", 1e3 * search.value_at(time, data["vdiff"], CHANNEL_CODE))
 
 
+def dark(folder):
+    names = ["time", "supply"] + bit_names()
+    data = read_wrdata(folder / "dark.txt", names)
+    time = data["time"]
+    code = search.codes(data["supply"], [data[name] for name in bit_names()])
+    held = {name: search.code_at(time, code, instant) for name, instant in DARK_HELD.items()}
+
+    print_figure("reference_code", held["reference"])
+    print_figure("poisson_code", held["poisson"])
+    print_figure("poisson_code_error_lsb", abs(held["poisson"] - held["reference"]))
+    print_figure("burst_code", held["burst"])
+    print_figure("burst_code_error_lsb", abs(held["burst"] - held["reference"]))
+
+
 BENCHES = {
     "spe":      spe,
     "cascade":  cascade,
@@ -167,6 +205,7 @@ BENCHES = {
     "noise":    noise,
     "trim":     trim,
     "channel":  channel,
+    "dark":     dark,
 }
 
 

@@ -3,6 +3,9 @@
 # ---------------------------------------------------------------------------
 import math
 
+import numpy as np
+
+from ennlux_meas import ac, pulse
 from ennlux_meas.io import MeasurementError
 
 CODES        = 64
@@ -15,6 +18,10 @@ RANGE_HIGH   = 47
 RANGE_SCALE  = 31.5 / 15.5
 MID_LOW      = 31
 MID_HIGH     = 32
+
+# Each value of the search's noise sequence is held 2 ns, far shorter than
+# the comparator's 12 ns input filter, so the noise is white where it counts.
+NOISE_HOLD   = 2e-9
 
 
 def forced_outputs(pairs):
@@ -90,6 +97,49 @@ def settle_clocks(change_times, start, period=CLOCK_PERIOD):
     if not late:
         raise MeasurementError("the code never changes after the search starts")
     return round((max(late) - start) / period)
+
+
+def injection_sigma(frequency, output_density, input_density, hold):
+    """Noise target and the sigma of the held current sequence that meets it.
+
+    output_density is the channel's noise at the comparator's filtered inputs
+    (V/rtHz) and input_density the same referred to the injected current
+    (A/rtHz), so their ratio is the gain from that current. A Gaussian
+    sequence of sigma s, each value held for hold, has a one-sided density of
+    2 s^2 hold sinc^2(f hold). Returns (target rms in V, s in A).
+    """
+    hold = _finite(hold, "hold time")
+    if hold <= 0:
+        raise MeasurementError(f"hold time {hold:g} s is not positive")
+    target = ac.noise_rms(frequency, output_density)
+    frequency = np.asarray(frequency, dtype=float)
+    output_density = np.asarray(output_density, dtype=float)
+    try:
+        input_density = np.asarray(input_density, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("the input density is not a list of numbers") from None
+    if input_density.shape != frequency.shape:
+        raise MeasurementError(
+            f"{input_density.size} input densities for {frequency.size} frequencies")
+    if not np.all(np.isfinite(input_density)) or np.any(input_density <= 0):
+        raise MeasurementError("the input density must be finite and positive")
+    if target == 0:
+        raise MeasurementError("the channel gives no noise at the comparator")
+
+    gain = output_density / input_density
+    shaped = gain * np.abs(np.sinc(frequency * hold))
+    area = ac.noise_rms(frequency, shaped) ** 2
+    return target, target / math.sqrt(2 * hold * area)
+
+
+def window_rms(time, value, start, stop):
+    """rms about the time-weighted mean over [start, stop]."""
+    try:
+        value = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("the waveform is not a list of numbers") from None
+    average = pulse.mean(time, value, start, stop)
+    return math.sqrt(pulse.mean(time, (value - average) ** 2, start, stop))
 
 
 def _code(code, name):

@@ -1,0 +1,49 @@
+* ---------------------------------------------------------------------------
+* trim_channel.spice : channel, sensor and noise source of the trim bench
+* ---------------------------------------------------------------------------
+* Both trim decks include this first, so that a mismatch sample draws the
+* same values in the noise run and in the search. Nothing placed after it in
+* a deck may draw mismatch (kit cells and kit devices do).
+* The deck sets noise_sigma (A) and noise_hold (s).
+
+.include $ROOT/benches/lib/sipm.spice
+.include $ROOT/cells/ennlux_core.spice
+.include $ROOT/cells/ennlux_channel.spice
+
+* supplies and references
+vsup    vdd_s   0       {vdd}
+rsup    vdd_s   vdd     0.5
+cdec    vdd     0       1n
+ibias   vdd     ibias   20u
+vvctrl  vctrl_s 0       1.8
+rvctrl  vctrl_s vctrl   1k
+vclk    clk_s   0       pulse(0 {vdd} 0.1u 100p 100p 9.9n 20n)
+rclk    clk_s   clk     50
+
+* sensor
+xsup    cathode 0       sipm_supply
+xsipm   cathode in      cell    sipm
+
+* channel and its loads
+xdut    vdd 0 in vctrl ibias clk clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb ennlux_channel
+clp     outp    0       0.5p
+cln     outn    0       0.5p
+
+* bench cells
+xdone   done 0 0 vdd vdd done_b sky130_fd_sc_hd__inv_1
+xtest   search_en test_en 0 0 vdd vdd comp_en sky130_fd_sc_hd__or2_1
+
+* ---------------------------------------------------------------------------
+* noise at the outputs
+* ---------------------------------------------------------------------------
+* Transistors are silent in a transient, so the channel's noise is put back
+* as a differential current into the outputs: a seeded Gaussian sequence,
+* each value held for noise_hold, scaled to noise_sigma and switched off at
+* 2.05 us after the search. iref is the reference for the .noise run, which
+* sizes noise_sigma, and carries no current in the transient.
+vnseq   nseq    0       dc 0 trrandom(2 {noise_hold} 0.3n 1 0)
+rnseq   nseq    0       1k
+vngate  ngate   0       pwl(0 1 2.05u 1 2.06u 0)
+rngate  ngate   0       1k
+bnoise  outn    outp    i = {noise_sigma} * v(nseq) * v(ngate)
+iref    outn    outp    dc 0 ac 1
