@@ -141,6 +141,8 @@ def trim(folder):
     print_figure("trip_mv", trip_mv)
     print_figure("code_error_lsb", result["code_error_lsb"])
     print_figure("offset_mv", result["offset_mv"])
+    # distance of the searched code's output from the trip point, at most 0.5 LSB when it rounds
+    print_figure("residual_lsb", result["residual_lsb"])
     print_figure("untrimmed_mv", result["untrimmed_mv"])
     print_figure("half_range_mv", result["half_range_mv"])
     # against half_range_mv, shows how far the end codes clip

@@ -71,6 +71,7 @@ def figures(outputs, trip_mv, searched):
         "best_code":      best,
         "code_error_lsb": abs(searched - best),
         "offset_mv":      abs(outputs[searched]),
+        "residual_lsb":   abs(outputs[searched] - trip_mv) / (half_range / 31.5),
         "untrimmed_mv":   untrimmed,
         "half_range_mv":  half_range,
         "untrimmed_fs":   untrimmed / half_range,

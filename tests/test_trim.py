@@ -24,6 +24,7 @@ def test_figures_known_answer():
     assert result["best_code"] == 35
     assert result["code_error_lsb"] == 1
     assert result["offset_mv"] == pytest.approx(1.5)
+    assert result["residual_lsb"] == pytest.approx(4.5 / LSB)
     assert result["untrimmed_mv"] == pytest.approx(30.0)
     assert result["half_range_mv"] == pytest.approx(31.5 * LSB)
     assert result["untrimmed_fs"] == pytest.approx(30.0 / (31.5 * LSB))
@@ -33,6 +34,7 @@ def test_offset_is_the_output_not_the_distance_to_the_trip_point():
     # The comparator's own offset stays in the trimmed output.
     result = trim.figures(outputs(30.0), trip_mv=-10.0, searched=37)
     assert result["offset_mv"] == pytest.approx(8.5)
+    assert result["residual_lsb"] == pytest.approx(1.5 / LSB)
 
 
 def test_negative_offset_keeps_its_sign():
