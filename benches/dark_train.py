@@ -35,6 +35,11 @@ def netlist(times):
     ]
     for index, instant in enumerate(times):
         lines.append(f"xdark{index:<3d} cathode cell    sipm_avalanche t0={instant * 1e6:.5f}u")
+
+    # An exponential source sets no breakpoint, so a step can jump over a
+    # 0.5 ns avalanche. The corners of this idle source place one at each onset.
+    corners = " ".join(f"{instant * 1e6:.5f}u 0" for instant in times)
+    lines += ["", f"vdarkbp darkbp  0       pwl(0 0 {corners})", "rdarkbp darkbp  0       1k"]
     return "\n".join(lines) + "\n"
 
 

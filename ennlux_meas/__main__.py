@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -49,6 +50,13 @@ DARK_HELD = {
     "poisson":   4.40e-6,
     "burst":     6.50e-6,
 }
+DARK_TRAIN = Path(__file__).resolve().parent.parent / "benches" / "lib" / "dark_train.spice"
+DARK_BURST = [5.29e-6, 5.35e-6, 5.41e-6]
+DARK_SPAN  = 15e-9
+
+# Every pulse must reach the outputs with at least the specification's 40 mV,
+# or the case has not been run.
+DARK_SEEN_MV = 40.0
 
 
 def run_folder():
@@ -185,18 +193,36 @@ def channel(folder):
     print_figure("trimmed_mv", 1e3 * search.value_at(time, data["vdiff"], CHANNEL_CODE))
 
 
-def dark(folder):
-    names = ["time", "supply"] + bit_names()
+def dark_onsets(path=DARK_TRAIN):
+    """Onsets of the committed Poisson train."""
+    if not Path(path).is_file():
+        raise MeasurementError(f"{path}: no such file")
+    onsets = [float(value) * 1e-6 for value in re.findall(r"\bt0=([0-9.]+)u\b", Path(path).read_text())]
+    if not onsets:
+        raise MeasurementError(f"{path}: no pulses")
+    return onsets
+
+
+def dark(folder, train=DARK_TRAIN):
+    names = ["time", "vdiff", "supply"] + bit_names()
     data = read_wrdata(folder / "dark.txt", names)
     time = data["time"]
     code = search.codes(data["supply"], [data[name] for name in bit_names()])
     held = {name: search.code_at(time, code, instant) for name, instant in DARK_HELD.items()}
+
+    onsets = dark_onsets(train) + DARK_BURST
+    rises = search.rises(time, data["vdiff"], onsets, DARK_SPAN)
+    for onset, rise in zip(onsets, rises):
+        if 1e3 * rise < DARK_SEEN_MV:
+            raise MeasurementError(f"the dark pulse at {onset * 1e6:.5f} us gives {1e3 * rise:.1f} mV")
 
     print_figure("reference_code", held["reference"])
     print_figure("poisson_code", held["poisson"])
     print_figure("poisson_code_error_lsb", abs(held["poisson"] - held["reference"]))
     print_figure("burst_code", held["burst"])
     print_figure("burst_code_error_lsb", abs(held["burst"] - held["reference"]))
+    print_figure("poisson_pulses", len(onsets) - len(DARK_BURST))
+    print_figure("smallest_pulse_mv", 1e3 * min(rises))
 
 
 BENCHES = {

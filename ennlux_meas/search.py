@@ -70,3 +70,19 @@ def trip_point(values, decided_high):
     if not midpoints:
         raise MeasurementError("the decisions never change across the sweep")
     return float(np.mean(midpoints))
+
+
+def rises(time, value, onsets, span):
+    """Rise of value within span after each onset, from its value at the onset."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape:
+        raise MeasurementError(f"{value.size} values for {time.size} time points")
+    result = []
+    for onset in onsets:
+        _inside(time, onset)
+        _inside(time, onset + span)
+        inside = (time >= onset) & (time <= onset + span)
+        start = value_at(time, value, onset)
+        result.append(float(max(value[inside].max(initial=start), start) - start))
+    return result

@@ -71,3 +71,23 @@ def test_decisions_read_against_half_supply():
     time = [0.0, 1.0, 2.0]
     comp = [0.0, 1.7, 0.5]
     assert search.decisions(time, comp, [SUPPLY] * 3, [0.0, 1.0, 2.0]) == [False, True, False]
+
+
+def test_rises_from_each_onset():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    value = [1.0, 1.0, 4.0, 1.0, 0.0, 2.0, 0.0]
+    assert search.rises(time, value, [0.5, 3.5], 2.0) == pytest.approx([3.0, 1.5])
+    assert search.rises(time, value, [3.5, 0.5], 2.0) == pytest.approx([1.5, 3.0])
+
+
+def test_rises_of_a_falling_value_are_zero():
+    assert search.rises([0.0, 1.0, 2.0], [2.0, 1.0, 0.0], [0.0], 2.0) == [0.0]
+
+
+@pytest.mark.parametrize("time, value, onsets", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], [1.5]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], [0.0]),
+])
+def test_rises_outside_the_run_fails(time, value, onsets):
+    with pytest.raises(MeasurementError):
+        search.rises(time, value, onsets, 1.0)
