@@ -30,7 +30,8 @@ rtest   0       test_en 1k
 * ---------------------------------------------------------------------------
 * The default solver is kept because KLU breaks .noise. With iref as the
 * input, inoise is the output noise over the gain from the injected current,
-* which the bench script needs to size noise_sigma.
+* which the bench script needs to size noise_sigma. The output at code 32 is
+* logged to compare with the search's first trial, as a check of the draw.
 .control
 set wr_singlescale
 set wr_vecnames

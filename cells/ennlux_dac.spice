@@ -5,9 +5,12 @@
 * instances so that each draws its own mismatch. Bit k steers 2^k units to
 * ioutp when dk is high, so a higher code pulls the positive side down.
 *
-* One more unit is steered to ioutn while done is low and to vdd after it.
-* That lifts the output by half an LSB during the search, so the search
-* ends on the code nearest the trip point instead of the one below it.
+* One more source of 1.45 units is steered to ioutn while done is low and
+* to vdd after it. It lifts the output by 0.72 LSB during the search: half
+* an LSB, so the search rounds to the nearest code instead of truncating,
+* and 0.22 LSB against the bias of the three-comparison rule, which keeps
+* a bit only when all three read high and so decides 0.82 sigma above the
+* trip point (channel noise about 0.27 LSB rms at the comparator).
 
 .subckt ennlux_dac vdd vss d0 d1 d2 d3 d4 d5 done ioutp ioutn vbn
 
@@ -108,8 +111,8 @@ xu5_29  unit5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 
 xu5_30  unit5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu5_31  unit5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* half-LSB unit
-xuh     unith vbn vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58
+* search shift, 0.72 LSB
+xuh     unith vbn vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=5    ad=0.42 as=0.42 pd=3.48 ps=3.48
 
 * dummies at the array ends
 xdum0    vss   vss vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -8,6 +8,7 @@ BITS = 6
 DUMMIES = 2
 
 UNIT = "sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58"
+SHIFT = "sky130_fd_pr__nfet_01v8 w=1.45 l=5    ad=0.42 as=0.42 pd=3.48 ps=3.48"
 
 
 def switch(width):
@@ -25,9 +26,12 @@ def main(path):
         "* instances so that each draws its own mismatch. Bit k steers 2^k units to",
         "* ioutp when dk is high, so a higher code pulls the positive side down.",
         "*",
-        "* One more unit is steered to ioutn while done is low and to vdd after it.",
-        "* That lifts the output by half an LSB during the search, so the search",
-        "* ends on the code nearest the trip point instead of the one below it.",
+        "* One more source of 1.45 units is steered to ioutn while done is low and",
+        "* to vdd after it. It lifts the output by 0.72 LSB during the search: half",
+        "* an LSB, so the search rounds to the nearest code instead of truncating,",
+        "* and 0.22 LSB against the bias of the three-comparison rule, which keeps",
+        "* a bit only when all three read high and so decides 0.82 sigma above the",
+        "* trip point (channel noise about 0.27 LSB rms at the comparator).",
         "",
         ".subckt ennlux_dac vdd vss d0 d1 d2 d3 d4 d5 done ioutp ioutn vbn",
     ]
@@ -51,8 +55,8 @@ def main(path):
     for bit in range(BITS):
         for index in range(2 ** bit):
             lines.append(f"xu{bit}_{index:<3d} unit{bit} vbn vss vss {UNIT}")
-    lines += ["", "* half-LSB unit"]
-    lines.append(f"xuh     unith vbn vss vss {UNIT}")
+    lines += ["", "* search shift, 0.72 LSB"]
+    lines.append(f"xuh     unith vbn vss vss {SHIFT}")
 
     lines += ["", "* dummies at the array ends"]
     for index in range(DUMMIES):
