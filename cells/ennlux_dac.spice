@@ -5,8 +5,8 @@
 * instances so that each draws its own mismatch. Bit k steers 2^k units to
 * ioutp when dk is high, so a higher code pulls the positive side down.
 *
-* One more source of 1.45 units is steered to ioutn while done is low and
-* to vdd after it. It lifts the output by 0.72 LSB during the search: half
+* One more source of about 1.44 units is steered to ioutn while done is low
+* and to vdd after it. It lifts the output by 0.72 LSB during the search: half
 * an LSB, so the search rounds to the nearest code instead of truncating,
 * and 0.22 LSB against the bias of the three-comparison rule, which keeps
 * a bit only when all three read high and so decides 0.82 sigma above the
@@ -111,8 +111,8 @@ xu5_29  unit5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 
 xu5_30  unit5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu5_31  unit5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* search shift, 0.72 LSB
-xuh     unith vbn vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=5    ad=0.42 as=0.42 pd=3.48 ps=3.48
+* search shift, 0.72 LSB; 1.3 um wide because a 1 um unit loses width at its edges
+xuh     unith vbn vss vss sky130_fd_pr__nfet_01v8 w=1.3  l=5    ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * dummies at the array ends
 xdum0    vss   vss vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -8,7 +8,7 @@ BITS = 6
 DUMMIES = 2
 
 UNIT = "sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58"
-SHIFT = "sky130_fd_pr__nfet_01v8 w=1.45 l=5    ad=0.42 as=0.42 pd=3.48 ps=3.48"
+SHIFT = "sky130_fd_pr__nfet_01v8 w=1.3  l=5    ad=0.377 as=0.377 pd=3.18 ps=3.18"
 
 
 def switch(width):
@@ -26,8 +26,8 @@ def main(path):
         "* instances so that each draws its own mismatch. Bit k steers 2^k units to",
         "* ioutp when dk is high, so a higher code pulls the positive side down.",
         "*",
-        "* One more source of 1.45 units is steered to ioutn while done is low and",
-        "* to vdd after it. It lifts the output by 0.72 LSB during the search: half",
+        "* One more source of about 1.44 units is steered to ioutn while done is low",
+        "* and to vdd after it. It lifts the output by 0.72 LSB during the search: half",
         "* an LSB, so the search rounds to the nearest code instead of truncating,",
         "* and 0.22 LSB against the bias of the three-comparison rule, which keeps",
         "* a bit only when all three read high and so decides 0.82 sigma above the",
@@ -55,7 +55,7 @@ def main(path):
     for bit in range(BITS):
         for index in range(2 ** bit):
             lines.append(f"xu{bit}_{index:<3d} unit{bit} vbn vss vss {UNIT}")
-    lines += ["", "* search shift, 0.72 LSB"]
+    lines += ["", "* search shift, 0.72 LSB; 1.3 um wide because a 1 um unit loses width at its edges"]
     lines.append(f"xuh     unith vbn vss vss {SHIFT}")
 
     lines += ["", "* dummies at the array ends"]
