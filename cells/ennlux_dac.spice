@@ -114,6 +114,9 @@ xu5_31  unit5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 
 * search shift, 0.72 LSB; 1.3 um wide because a 1 um unit loses width at its edges
 xuh     unith vbn vss vss sky130_fd_pr__nfet_01v8 w=1.3  l=5    ad=0.377 as=0.377 pd=3.18 ps=3.18
 
+* unit in the slot mirrored from bit 0
+xdumh    vss   vbn vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * dummies around the array
 xdum0    vss   vss vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdum1    vss   vss vss vss sky130_fd_pr__nfet_01v8 w=1    l=5    ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -59,6 +59,11 @@ def main(path):
     lines += ["", "* search shift, 0.72 LSB; 1.3 um wide because a 1 um unit loses width at its edges"]
     lines.append(f"xuh     unith vbn vss vss {SHIFT}")
 
+    # The shift source is drawn apart from the array, so the slot that
+    # mirrors bit 0 holds a unit with its gate on the row's vbn bar.
+    lines += ["", "* unit in the slot mirrored from bit 0"]
+    lines.append(f"xdumh    vss   vbn vss vss {UNIT}")
+
     lines += ["", "* dummies around the array"]
     for index in range(DUMMIES):
         lines.append(f"xdum{index:<4d} vss   vss vss vss {UNIT}")

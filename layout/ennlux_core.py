@@ -448,10 +448,43 @@ def unit_map():
                   key=lambda key: (abs(key[1] - (columns - 1) / 2) + abs(key[0] - (rows - 1) / 2), key))
     for key, bit in zip(rest, ["0", "1", "2", "2", "3", "3", "3", "3"]):
         if bit == "0":
-            pair(*key, "0", "h")
+            bits[key] = "0"
         else:
             pair(*key, bit)
     return bits
+
+
+SHIFT_W = 1.3                 # search shift source, wider than a unit
+
+
+def shift_source(canvas, rail_bottom, unith_x, unith_top, vbn_x, vbn_top):
+    """Search shift source below the array, its source on the lowest rail.
+
+    It is wider than a unit, so it stands apart from the array, whose slot
+    mirrored from bit 0 is left as a dummy.
+    """
+    y = rail_bottom - 0.6 - SHIFT_W
+    device = mos(canvas, ARRAY_X0, y, SHIFT_W, 5.0, 1, bar="bottom")
+    drain, source = device.strips
+
+    # source up to the rail
+    vwire(canvas, MET1, source, y + SHIFT_W / 2, rail_bottom + 0.1, STUB)
+
+    # drain to the unith wire
+    drain_y = y + SHIFT_W / 2
+    via1(canvas, drain, drain_y)
+    hwire(canvas, MET2, unith_x - 0.25, drain + 0.2, drain_y)
+    via2(canvas, unith_x, drain_y)
+    vwire(canvas, MET3, unith_x, drain_y, unith_top, 0.5)
+
+    # gate to vbn
+    bar_x = (device.bar[0] + device.bar[2]) / 2
+    bar_y = (device.bar[1] + device.bar[3]) / 2
+    via1(canvas, bar_x, bar_y)
+    hwire(canvas, MET2, vbn_x - 0.25, bar_x + 0.2, bar_y)
+    via2(canvas, vbn_x, bar_y)
+    vwire(canvas, MET3, vbn_x, bar_y, vbn_top, 0.5)
+    return device.bar[1] - 0.4
 
 
 def dac(canvas, layout, top, group_x0, link_p, link_n, vbn_x, vss_x, vdd_x):
@@ -566,6 +599,7 @@ def dac(canvas, layout, top, group_x0, link_p, link_n, vbn_x, vss_x, vdd_x):
 
     for net, x in unit_x.items():
         vwire(canvas, MET3, x, last_track[net], switch_tracks.y[net], 0.5)
+    y = shift_source(canvas, rail_bottom, unit_x["unith"], last_track["unith"], vbn_x, last_bar)
     return {
         "bit_tracks": bit_tracks,
         "inputs": inputs,

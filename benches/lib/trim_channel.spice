@@ -7,7 +7,6 @@
 * The deck sets noise_sigma (A) and noise_hold (s).
 
 .include $ROOT/benches/lib/sipm.spice
-.include $ROOT/cells/ennlux_core.spice
 .include $ROOT/cells/ennlux_channel.spice
 
 * supplies and references
