@@ -27,14 +27,14 @@ BENCHES = [
     ("recovery", "current buffer, large events"),
     ("cascade",  "core, bandwidth"),
     ("gain",     "core, gain against Vctrl"),
-    ("trim",     "trim DAC and comparator, nominal devices"),
+    ("trim",     "trim DAC, comparator and search, two mismatch samples"),
 ]
 
 
 def run_crossing(name):
     folder = OUT / name
     command = ["signoff", "sim", CONFIG, *[bench for bench, _ in BENCHES],
-               "--corner", name, "--samples", "0", "-j", "4", "--out", str(folder)]
+               "--corner", name, "--samples", "2", "-j", "4", "--out", str(folder)]
     result = subprocess.run(command, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sim.log").write_text(result.stdout + result.stderr)
@@ -97,9 +97,10 @@ def write_doc(run_name, sections):
         "",
         "The shortest bench of each block was run once at each crossing of the",
         "process, supply, temperature and passive ranges that the locked corners",
-        "do not visit, with nominal devices (no mismatch samples). The netlists",
-        "are those that signoff/ennlux.toml names, so the core is the extracted",
-        "layout where it is drawn. This is a record, not a gate.",
+        "do not visit. The trim rows hold two fixed-seed mismatch samples and the",
+        "other rows nominal devices. The netlists are those that",
+        "signoff/ennlux.toml names, so the core is the extracted layout.",
+        "This is a record, not a gate.",
         "",
         f"Run: {run_name}.",
         "",
