@@ -12,9 +12,13 @@ RTL_VVP  := build/rtl/ennlux_sar.vvp
 DAC      := cells/ennlux_dac.spice
 CORE_GDS := build/gds/ennlux_core.gds
 
-.PHONY: all rtl dac gds layout-png test channel crossings signoff check clean
+.PHONY: setup all rtl dac gds layout-png test channel crossings signoff check clean
 
 all: rtl dac gds
+
+# Python packages of the measurement code, tests and layout script
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 rtl: $(RTL_VVP)
 
@@ -30,17 +34,17 @@ dac:
 	cmp build/cells/ennlux_dac.spice $(DAC)
 
 # the core's layout, drawn by klayout.db; redrawn every time as it takes a second
-gds:
+gds: setup
 	$(KLAYOUT_PYTHON) layout/ennlux_core.py $(CORE_GDS)
 
 layout-png: gds
 	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/layout.png
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # whole channel at the typical corner
-channel: rtl
+channel: setup rtl
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
 # range crossings, outside CI; writes doc/crossings.rst

@@ -1,9 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first whole channel was built at the
-typical corner, with its cause and fix. Figures come from ``signoff sim`` runs
-of the named bench on the schematic, unless a scratch deck is named.
+Each entry is a failure met while the channel was built, with its cause and
+fix. Figures come from ``signoff sim`` runs of the named bench, on the
+schematic up to the drawn core and on the extracted core after it, unless a
+scratch deck is named. Scratch decks were copies of the decks that signoff
+wrote, run by hand with ngspice.
 
 1. Gain stage
 -------------
@@ -77,8 +79,61 @@ of the named bench on the schematic, unless a scratch deck is named.
    slowly and the sensor settled 4.4 us after the ramp at ss_hot in a
    scratch deck. A 4 um resistor and 20 pF gave 2.0 us.
 
-4. Comparator
--------------
+3.6 Supply to differential output 313 V/V at tt
+   The psrr bench gave 313 V/V at 79 MHz at tt and 694 V/V at ss_cold. The
+   signal side's PMOS gates followed the anode through the 20 pF coupling
+   capacitor while the dummy side's followed vdd, and the dummy's 5 pF filter
+   held sign to vss. The anode moved 0.39 V/V, which the sensor's 307 pF
+   turns into signal current. Three attempts were made against the psrr
+   limit of 0.1 V/V:
+
+   a. Signal-side PMOS on pb as the dummy's, dummy filter to vdd (scratch
+      deck): 54.6 V/V at 22 MHz. The anode still moved 162 mV/V at 3 to
+      6 MHz, from vbn ripple through the 1:33 PMOS bias mirror and the
+      loads' output conductance.
+   b. Plain PMOS loads on a filtered pb, half-scale dummy amplifier, no
+      filter on either side (scratch deck): 9.69 V/V at 126 MHz. The anode
+      moved 7.6 mV/V flat from 1 to 100 MHz. With the loads at the old
+      current the SPE peak to noise ratio fell to 15.7.
+   c. Loads of 0.22 V overdrive at L = 1 um in 32 fingers, common gate
+      240/2 LVT, 20 pF from pb to vdd, signal amplifier at 2.6 mA: 5.09 V/V
+      at tt and 14.0 V/V at ss_cold (committed).
+
+   The remaining supply gain is the loads' ripple current (their output
+   conductance, about 130 uS, and their drain junctions) over the
+   amplifier's 46 mS. Holding 0.1 V/V needs under 7 uA/V of sensor current,
+   so the common gate's gate must move less than about 0.7 mV/V near
+   100 MHz, where the loop gain is near one. A cascode on the loads went
+   into triode at ss_cold (0.16 V across it against 0.24 V of saturation
+   voltage), so the row stays unmet with its best figure.
+
+3.7 Baseline 51 mV 200 ns after a 100-photoelectron event
+   The recovery bench gave 51 mV at tt and 90 mV at ss_cold. The event cut
+   the common gate off for about 80 ns, the anode rose, and the coupling
+   capacitor of 3.6 stored that step on the PMOS gates, which recovered
+   over about 200 ns. With the coupling removed in 3.6 c the shift is
+   0.4 to 1.3 mV at every corner, so no clamp was added.
+
+3.8 dark_search 2 LSB at tt after the buffer change
+   A first cut of 3.6 c had a 56 kohm and 5 pF filter on the buffer's copy
+   of vbn and a 40 uA PMOS bias. The channel bench's anode drifted 26.8 mV
+   after the release of rst_n, because the biases settled slowly after
+   power-up, and the search ended 2 LSB off. The sinks went back on vbn,
+   the PMOS bias was raised to 80 uA and its filter resistor cut to
+   6 kohm. The drift is 35 nV and dark_search 0 LSB.
+
+3.9 Anode at 0.612 V at ss_cold and 0.509 V at ff_hot
+   With the amplifier at L = 0.35 um the anode spread by 103 mV over the
+   corners (loop bench, scratch variant). L = 0.75 um and W = 1450 um gave
+   0.607 V and 0.515 V.
+
+3.10 Amplifier at 1.03 mA instead of 2.5 mA
+   In a scratch operating-point deck the 40 um PMOS diode and the 625 um
+   loads fell into different model bins, so the mirror ratio was wrong. The
+   loads are fingered to the diode's finger width (32 fingers of 19.5 um).
+
+4. Comparator and search
+------------------------
 
 4.1 Decision 4.7 ns at ss_cold
    Cross-coupled pairs of L = 0.5 um regenerated slowly. L = 0.3 um gave
@@ -103,6 +158,35 @@ of the named bench on the schematic, unless a scratch deck is named.
    sweep now fires on every third clock as the search does. The 12 samples
    at ss_cold then gave a code error of 0 and trip points within 1.8 mV.
 
+4.4 Forced codes read in the comparator's kickback
+   The trim bench read each forced code 8.5 ns after the comparator's reset
+   edge, while its kickback still rang on the outputs. The readings were
+   2.2 to 2.5 mV low at tt and 4.5 to 5.3 mV low at ss_cold, which gave
+   false 1 LSB errors at tt and the 4.5 mV between the searched and swept
+   trip points at ss_cold. Forced codes and the trip sweep are now read
+   0.5 ns before their own firing, where the comparator samples. The
+   search's own decisions agreed with the swept trip point within 0.15 mV.
+
+4.5 Search one code low under noise
+   With seeded noise and a half-LSB shift, the searched code was one below
+   the best code in 6 of 12 samples at ss_cold and ff_hot. A bit is kept
+   only when all three comparisons read high, so under noise the search
+   decides 0.82 sigma above the trip point, about 0.22 LSB. The shift
+   source was widened so that it lifts the outputs by 0.72 LSB. A 1.45 um
+   source gave 0.78 to 0.87 LSB, because the 1 um unit carries less current
+   per width. A 1.3 um source gave 0.72 LSB and 1 or 3 misses of 12, none
+   beyond 1 LSB.
+
+4.6 .noise before the search's transient
+   A .noise run in the trim deck spent the Icarus model ("has already run
+   and can not be reused"), and the transient stopped at the first clock
+   edge. The trim bench is now a script that runs the .noise deck and the
+   search deck as two ngspice processes on the same mismatch sample.
+
+4.7 Timestep too small at the first clock edge
+   Noise steps of 2 ns starting at t = 0 met the clock's edges and stopped
+   the trim run at 0.1 us. The sequence starts 0.3 ns late.
+
 5. Benches
 ----------
 
@@ -125,3 +209,52 @@ of the named bench on the schematic, unless a scratch deck is named.
    The Icarus model runs once a process: a second transient finds it spent
    and the code reads 0, and a second instance crashes ngspice. The trim and
    channel benches therefore do all their phases in one transient.
+
+5.4 Dark pulse stepped over
+   A dark pulse of the Poisson train gave 11 mV instead of about 300 mV,
+   because an exponential source sets no breakpoint. A zero-valued PWL
+   source with corners at the onsets places one, and the dark measurement
+   fails if any pulse gives less than 40 mV.
+
+5.5 spe voided on the extracted core
+   signoff renames a probe into a drawn cell only when that cell is placed
+   in the deck itself. The spe bench's operating-point prints of nets inside
+   the core (v(xdut.xcore.xstage1.srcp)) were left as written and voided
+   the run at every corner. They were dropped from spe, and the cascade
+   bench, which places the core directly, prints them.
+
+6. Core layout
+--------------
+
+6.1 Gain 1.7 dB lower on the extracted core
+   The cascade bench gave 18.55 dB on the extracted core at tt against
+   20.24 dB on the schematic. The models bin on finger width, so single
+   schematic devices of 32, 20 and 60 um simulated more gain than their 4
+   and 5 um drawn fingers (tails 1.05 dB, pair 0.41 dB, triode 0.24 dB).
+   The stage schematic now lists the drawn fingers, and the two agree
+   within 0.03 dB in the core bench.
+
+6.2 First DRC pass
+   Eight kinds of error were found. The DAC's unit cells broke npc.2 and
+   nsdm.1 against their gate-bar segments (one NPC and one NSDM box now
+   spans each row), the vss rail's tap met the kit tap cell (psdm.1, li.3;
+   the rail tap stops 0.8 um short), and overlapping ring tap strips broke
+   licon.1 and licon.3 (the ring's sides are drawn between its top and
+   bottom strips).
+
+6.3 Core bench with undrawn blocks listed
+   core_bw failed with "ennlux_bias, ennlux_follower has no layout yet"
+   while those blocks were listed as cells of the core's configuration.
+   They are included in the core bench as fixtures.
+
+6.4 Triode fault no longer caught
+   Once the benches simulated the drawn core, a fault that changed only the
+   stage schematic no longer reached the simulated netlist. The vctrl strap
+   now reaches each triode bar through a jumper, and the fault ties both
+   the layout's bar and the schematic's gate to vss and redraws the core.
+
+6.5 Shift source wider than a unit
+   The 1.3 um shift source of 4.5 did not fit the unit array's 1 um cells,
+   and LVS found W = 1 um in the layout. It is drawn apart, below the array,
+   and its old slot holds a unit whose gate sits on the row's vbn bar, which
+   the schematic carries as a dummy.
