@@ -13,18 +13,24 @@ VCTRL_HIGH    = 1.8
 VCTRL_MATCH   = 1e-6
 
 
-def bandwidth(frequency, magnitude, db=False):
-    """-3 dB frequency relative to the first (lowest) point.
-
-    magnitude is linear unless db is set. The crossing is interpolated in
-    dB against log frequency.
-    """
+def _sweep(frequency, magnitude):
+    """Both columns of a sweep as floats, checked for length and order."""
     frequency = _numbers(frequency, "frequency")
     magnitude = _numbers(magnitude, "magnitude")
     if len(frequency) != len(magnitude) or len(frequency) < 2:
         raise MeasurementError("frequency and magnitude must be equal lists of two points or more")
     if frequency[0] <= 0 or any(b <= a for a, b in zip(frequency, frequency[1:])):
         raise MeasurementError("frequency must be positive and rise strictly")
+    return frequency, magnitude
+
+
+def bandwidth(frequency, magnitude, db=False):
+    """-3 dB frequency relative to the first (lowest) point.
+
+    magnitude is linear unless db is set. The crossing is interpolated in
+    dB against log frequency.
+    """
+    frequency, magnitude = _sweep(frequency, magnitude)
     if not db:
         if min(magnitude) <= 0:
             raise MeasurementError("a linear magnitude must be positive")
@@ -73,12 +79,7 @@ def peak_gain(frequency, magnitude, low, high):
     The table must reach both ends of the band, so a sweep cut short fails
     rather than missing a peak.
     """
-    frequency = _numbers(frequency, "frequency")
-    magnitude = _numbers(magnitude, "magnitude")
-    if len(frequency) != len(magnitude) or len(frequency) < 2:
-        raise MeasurementError("frequency and magnitude must be equal lists of two points or more")
-    if frequency[0] <= 0 or any(b <= a for a, b in zip(frequency, frequency[1:])):
-        raise MeasurementError("frequency must be positive and rise strictly")
+    frequency, magnitude = _sweep(frequency, magnitude)
     if min(magnitude) < 0:
         raise MeasurementError("a magnitude cannot be negative")
     if not 0 < low < high:
