@@ -23,9 +23,10 @@ xinv    clk   vss   vss   vdd   vdd   clkb  sky130_fd_sc_hd__inv_2
 * tail switch
 xmtail  tail  clkb  vdd   vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58
 
-* input pair, 40 um2 each for 1 mV offset sigma
-xmip    dp    filtp tail  vdd sky130_fd_pr__pfet_01v8 w=40 l=1    ad=11.6  as=11.6  pd=80.58 ps=80.58
-xmin    dn    filtn tail  vdd sky130_fd_pr__pfet_01v8 w=40 l=1    ad=11.6  as=11.6  pd=80.58 ps=80.58
+* input pair, 40 um2 each for 1 mV offset sigma, LVT for headroom at ss and
+* -20 C, where the outputs sit at 0.77 V with a 1.89 V supply
+xmip    dp    filtp tail  vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1    ad=11.6  as=11.6  pd=80.58 ps=80.58
+xmin    dn    filtn tail  vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1    ad=11.6  as=11.6  pd=80.58 ps=80.58
 
 * cross-coupled PMOS, short for speed at ss_cold
 xmpp    outp  outn  dp    vdd sky130_fd_pr__pfet_01v8 w=6  l=0.3  ad=1.74  as=1.74  pd=12.58 ps=12.58

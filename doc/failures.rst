@@ -187,6 +187,16 @@ wrote, run by hand with ngspice.
    Noise steps of 2 ns starting at t = 0 met the clock's edges and stopped
    the trim run at 0.1 us. The sequence starts 0.3 ns late.
 
+4.8 Comparator stuck at ss, 1.89 V and -20 C with low resistors
+   At this range crossing (make crossings) the stage outputs sit highest
+   for a slow, cold part, and the followers put the comparator's inputs at
+   0.77 V. The PMOS input pair then had too little gate drive, the swept
+   trip point moved to -52 mV, the search rejected the MSB and kept every
+   other bit (code 31), and trim_offset reached 27 mV with a code error of
+   18 to 25 LSB in both samples. The input pair is now pfet_01v8_lvt. The
+   same two samples gave a trip point of -1.4 to -0.8 mV, code error 0 and
+   1.5 mV after trim there, and 4.8 mV after trim at ss_cold.
+
 5. Benches
 ----------
 
