@@ -34,7 +34,7 @@ BENCHES = [
 def run_crossing(name):
     folder = OUT / name
     command = ["signoff", "sim", CONFIG, *[bench for bench, _ in BENCHES],
-               "--corner", name, "--samples", "2", "-j", "4", "--out", str(folder)]
+               "--corner", name, "--samples", "2", "-j", "8", "--out", str(folder)]
     result = subprocess.run(command, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sim.log").write_text(result.stdout + result.stderr)
