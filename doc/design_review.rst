@@ -3,11 +3,14 @@ Design review
 
 The plan was reviewed twice before design work, by reading the requirements
 and the plan and working concrete cases through them by hand. Findings R1 to
-R9 come from the first review and C1 to C4 from the second. Each row gives
-the failing case, its severity, the fix taken into the design and the bench
-or run that covers it. Results are from the sign-off run of the schematic at
-the four corners (tt, ss_cold, ss_hot, ff_hot), with 12 mismatch samples a
-corner on the trim rows, unless another run is named.
+R9 come from the first review and C1 to C4 from the second. The first whole
+channel was then reviewed as built, with hand cases, a behavioural Monte
+Carlo of the search and simulations of the schematic, which gave D1 to D4.
+Each row gives the failing case, its severity, the fix taken into the design
+and the bench or run that covers it. Results are from the CI run of commit
+2959b2c (README, section 1): the four corners (tt, ss_cold, ss_hot, ff_hot),
+12 mismatch samples a corner on the trim rows, and the core simulated from
+its extracted layout, unless another run is named.
 
 1. Findings
 -----------
@@ -33,7 +36,7 @@ The findings and their state are listed in the table below.
        and off at 0.8 V, and the span is set by rpar.
      - gain bench, every corner (gain_span, gain_monotonic); spe operating
        point prints the triode's Vgs
-     - Span 31.2 dB (ff_hot) to 41.0 dB. The gain is flat within 0.01 dB
+     - Span 30.7 dB (ff_hot) to 39.3 dB. The gain is flat within 0.01 dB
        below about 1.0 V, where the triode is off by design, so the smallest
        step is a few microdecibels and positive.
    * - R2
@@ -44,8 +47,8 @@ The findings and their state are listed in the table below.
        (7.3 dB a stage, followers 0.87). Input-referred sigma is held near
        3 mV with large pairs and wide loads.
      - trim bench, 12 samples a corner (trim_range, untrimmed_offset)
-     - Cascade gain 20.2 dB at tt. Sigma over half-range 0.13 at tt and
-       0.17 at ss_cold.
+     - Cascade gain 18.6 dB at tt on the extracted core. Sigma over
+       half-range 0.110 at tt and 0.137 at ss_cold.
    * - R3
      - A dark pulse during the search flips a decision that is never
        revisited.
@@ -69,9 +72,9 @@ The findings and their state are listed in the table below.
      - rst_n is released 3 us after vdd is valid and the logic waits 32
        clocks.
      - channel bench: supply ramp, then release (anode_drift_mv)
-     - The anode moves by microvolts between the release and the end of the
-       run at every corner. A scratch deck showed settling 2.0 us after the
-       ramp at ss_hot.
+     - The anode moves by 7 to 12 uV between the release and the end of
+       the run at every corner. A scratch deck of the first buffer showed
+       settling 2.0 us after the ramp at ss_hot.
    * - R6
      - Stage 1's input common mode (vdd less ICG RT) left the tails too little
        headroom at ss_hot.
@@ -79,15 +82,16 @@ The findings and their state are listed in the table below.
      - ICG RT is held at 0.35 V or less at ss_hot, with Rin kept low by a
        loop gain near 35.
      - operating-point prints of the spe, cascade and loop benches
-     - ICG RT 0.32 V at ss_hot. Stage 1 sources at 0.48 V (ss_cold) or more.
+     - ICG RT 0.32 V at ss_hot. Stage 1 sources at 0.47 V (ss_cold) or
+       more (cascade bench).
    * - R7
      - Codes 0 and 63 clip stage 3 at ss_cold, which compresses a range read
        from them.
      - medium
      - The half-range is read from codes 16 and 47 and scaled by 31.5/15.5.
      - trim bench at ss_cold (trim_range)
-     - Half-range 327 to 364 mV at ss_cold. In sample 1 there, codes 0 and
-       63 give 297 mV against 327 mV from codes 16 and 47, so the ends clip
+     - Half-range 271 to 312 mV at ss_cold. In sample 1 there, codes 0 and
+       63 give 256 mV against 280 mV from codes 16 and 47, so the ends clip
        by about 9 %.
    * - R8
      - Four 700 MHz poles cannot give the 300 MHz stretch.
@@ -95,14 +99,15 @@ The findings and their state are listed in the table below.
      - Each pole is budgeted at 950 MHz or more at tt. The stage loads are
        715 ohm.
      - cascade bench, every corner (cascade_bw, cascade_bw_stretch)
-     - 599 MHz at ss_hot, 709 MHz at tt.
+     - 424 MHz at ss_hot, 497 MHz at tt, on the extracted core with the
+       repaired buffer, whose wider common gate loads sigp.
    * - R9
      - Without a noise budget the ratio of SPE peak to noise was near 8.
      - medium
      - Both halves of the regulation amplifier are input devices, at about
        1.3 mA, with a filtered bias of the buffer's own.
      - noise bench, every corner (spe_snr_stretch), estimated from .noise
-     - 27.7 at tt, 22.6 at ss_cold.
+     - 27.0 at tt, 24.0 at ff_hot (worst), with the buffer of D1.
    * - C1
      - Channel noise of several LSB rms at the comparator makes the
        three-comparison rule settle off the trip point. Transients are
@@ -113,9 +118,9 @@ The findings and their state are listed in the table below.
        after each trial code (60 clocks in all).
      - noise bench spectrum integrated through the filter; trim bench for
        the timing (search_clocks, search_code)
-     - Noise at the comparator estimated at 1.9 mV rms at tt and 3.5 mV at
-       ss_cold (about 0.3 LSB), a bias near 0.25 LSB. A search with seeded
-       noise in the transient has not been run.
+     - The trim bench now searches with seeded noise sized from .noise at
+       the comparator (about 1 to 2.5 mV rms, at most 0.3 LSB). Code error
+       1 LSB or less in every sample (D3).
    * - C2
      - A search at Vctrl below 1.8 V corrects only part of the offset seen at
        maximum gain.
@@ -138,8 +143,55 @@ The findings and their state are listed in the table below.
      - The peak and bandwidth rows judge schematics, so a drawn core that
        adds 15 fF a node would pass unseen.
      - medium
-     - A configuration of kind analog for ennlux_core is to run the spe and
-       cascade benches on the extracted core at every corner, held to 40 mV
-       and 200 MHz.
-     - not built yet (pending: core-extracted)
-     - Open.
+     - The core is drawn, checked by signoff/core.toml, and listed with
+       its layout in signoff/ennlux.toml, so every bench simulates the
+       extracted core.
+     - spe, cascade and every other bench, every corner; core_bw on the
+       core alone
+     - spe_peak 90.4 mV (ff_hot), cascade_bw 424 MHz (ss_hot), core_bw
+       526 MHz (ss_hot). Gain fell 1.7 dB at first, from the model's
+       finger-width bins (design failure 6.1).
+   * - D1
+     - The signal side's amplifier PMOS followed the anode while the
+       dummy's followed vdd, so supply ripple reached the output at
+       313 V/V at tt and 694 V/V at ss_cold.
+     - high
+     - Both amplifiers on PMOS loads whose gate bias is held to vdd, no
+       coupling to the anode, no filter on either side, low-gm loads and
+       2.6 mA in the signal amplifier to keep the noise.
+     - psrr bench, every corner (project row psrr, at most 0.1); noise
+       bench (SPE over noise at least 20)
+     - 4.1 V/V at tt, 10.7 V/V at ss_cold. Unmet and pending after three
+       recorded attempts (design failure 3.6), limited by the loads'
+       output conductance. SPE over noise 24.0 or more.
+   * - D2
+     - A dark pulse at realistic rates corrupts a decision in about 0.7 %
+       of searches at 5 Mcps and 27 % at 20 Mcps.
+     - high
+     - The sequence keeps the sensor below breakdown until done. The
+       three-comparison rule stays for the odd pulse.
+     - dark bench, every corner: a seeded 5 Mcps Poisson train during a
+       search, and three pulses on the three MSB comparisons (printed
+       stretch rows)
+     - Poisson train 0 LSB at every corner. The burst moved the code by 5
+       to 8 LSB, the failure the sequence avoids.
+   * - D3
+     - The search truncates, so it spends the 1 LSB allowance before any
+       noise; at ss_cold a searched point differed from the swept trip point
+       by 4.5 mV.
+     - medium
+     - One more DAC source lifts the outputs by 0.72 LSB while done is low
+       (half an LSB to round, 0.22 LSB against the three-comparison bias).
+       The 4.5 mV was the bench reading forced codes in the comparator's
+       kickback, now read before each firing.
+     - trim bench with seeded noise, 12 samples a corner (search_code,
+       trim_offset)
+     - Code error 1 LSB or less in every sample, trim_offset 12.0 mV
+       worst (tt).
+   * - D4
+     - 100 photoelectrons left the baseline 50 mV high 200 ns later,
+       stored on the coupled PMOS gates.
+     - medium
+     - The coupling is removed by D1's repair. No clamp was needed.
+     - recovery bench, every corner (project row recovery, at most 5 mV)
+     - 0.20 to 1.38 mV.
