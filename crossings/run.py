@@ -64,6 +64,18 @@ def read_log(name):
     return status, lines
 
 
+def outcome(code, rows, status):
+    """One line on a crossing's run. signoff sim exits 1 when a row is
+    missed, so a non-zero exit is a failed run only when no row says so."""
+    missed = [row for row, *_ in rows if status.get(row, "").startswith("missed")]
+    unjudged = [row for row, *_ in rows if row not in status]
+    if not rows or unjudged or (code != 0 and not missed):
+        return f"run failed (signoff sim exit {code}, {len(rows)} rows read, {len(unjudged)} without a status)"
+    if missed:
+        return f"{len(missed)} of {len(rows)} rows missed: {', '.join(missed)}"
+    return f"all {len(rows)} rows met"
+
+
 def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True).stdout.strip() or "unknown"
@@ -80,7 +92,9 @@ def main():
         rows = read_rows(name)
         status, lines = read_log(name)
         sections.append((name, description, result.returncode, rows, status, lines))
-        if result.returncode != 0 or not rows:
+        summary = outcome(result.returncode, rows, status)
+        print(f"  {summary}", flush=True)
+        if summary.startswith("run failed"):
             failures += 1
 
     write_doc(run_name, sections)
@@ -118,9 +132,8 @@ def write_doc(run_name, sections):
     for number, (name, description, code, rows, status, lines) in enumerate(sections, start=1):
         title = f"{number} {name}"
         text += ["", title, "-" * len(title), "", f"Crossing: {description}.", ""]
-        if code != 0 or not rows:
-            text += [f"The run failed (signoff sim exit {code}, {len(rows)} rows read).",
-                     f"Its log is build/crossings/{name}/sim.log.", ""]
+        summary = outcome(code, rows, status)
+        text += [f"Outcome: {summary}.", ""]
         if rows:
             text += ["The rows judged at this crossing follow.", "",
                      ".. list-table::", "   :header-rows: 1", "",

@@ -24,6 +24,16 @@ wrote, run by hand with ngspice.
    value, 5.73 um by 11.35 um, brought the sigma to 25.6 mV (ratio 0.117) in
    the same run.
 
+1.3 Gain step of -1.7e-5 dB at ff, 1.89 V and -20 C with high resistors
+   At this range crossing (make crossings, nominal devices) the gain at
+   Vctrl = 0.85 V stands 1.9e-5 dB above its neighbours, where the triode
+   is off and the gain is flat within 0.01 dB, so gain_monotonic reads
+   -1.7e-5 dB. Both mismatch samples at the same crossing rise smoothly by
+   0.4 to 1 microdecibel a step. Solving with reltol 1e-8 instead of 1e-6
+   gave the same figures to three digits, so the step comes from the
+   device models, not the solver. It is not mended and is listed in the
+   pending list. At the four locked corners the smallest step is positive.
+
 2. Followers
 ------------
 

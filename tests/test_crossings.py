@@ -53,3 +53,29 @@ def test_values_read(out):
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
                                      "spe_peak,ff_low_hot_rclow,134.426,mV,schematic\n")
     assert crossings.read_rows("ff_low_hot_rclow") == [("spe_peak", "134.426", "mV", "schematic")]
+
+
+ROWS = [("spe_peak", "134.4", "mV", "schematic"), ("cascade_bw", "157.9", "MHz", "schematic")]
+
+
+def test_outcome_all_met():
+    status = {"spe_peak": "met on the schematic", "cascade_bw": "met on the schematic"}
+    assert crossings.outcome(0, ROWS, status) == "all 2 rows met"
+
+
+def test_outcome_missed_row_is_no_failed_run():
+    status = {"spe_peak": "met on the schematic", "cascade_bw": "missed on the schematic"}
+    assert crossings.outcome(1, ROWS, status) == "1 of 2 rows missed: cascade_bw"
+
+
+def test_outcome_exit_without_miss_fails():
+    status = {"spe_peak": "met on the schematic", "cascade_bw": "met on the schematic"}
+    assert crossings.outcome(1, ROWS, status).startswith("run failed")
+
+
+def test_outcome_row_without_status_fails():
+    assert crossings.outcome(0, ROWS, {"spe_peak": "met on the schematic"}).startswith("run failed")
+
+
+def test_outcome_no_rows_fails():
+    assert crossings.outcome(0, [], {}).startswith("run failed")
