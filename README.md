@@ -55,7 +55,7 @@ The psrr row is not met. Supply to differential output is 4.1 V/V at tt and 10.7
 
 The other rows without a number are not met. Their benches (the Verilog-A model, the logic's self-checking bench and reset test, and the OpenROAD flow) have not been written, and they stand in `signoff/pending` with the parts not yet built (the model, the planted model and logic faults and the datasheet). The verdict of signoff/ennlux.toml was SIGNOFF OPEN. The planted faults triode_gate_to_vss (gain_span) and pair_drain_swapped (lvs of the core) were both caught.
 
-The shortest bench of each block was also run at the four crossings of the ranges that the locked corners do not visit. doc/crossings.rst holds that record.
+The shortest bench of each block was also run at the four crossings of the ranges that the locked corners do not visit (`make crossings`, record in doc/crossings.rst). In a first run at ss, 1.89 V and -20 C with low resistors the comparator's PMOS input pair lost its gate drive with its inputs at 0.77 V, and the search failed by 18 to 25 LSB. The pair is now LVT (design failure 4.8). In the recorded run every row is met at every crossing except psrr, as at the locked corners, and gain_monotonic at ff, 1.89 V and -20 C with high resistors, where one step in the triode's off region is -1.7e-5 dB. That case is listed in `signoff/pending`.
 
 ## 2 Ports
 
