@@ -18,7 +18,7 @@ There is no offset-compensation loop, so the baseline does not move with the dar
 
 ## 1 Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 2959b2c on 2026-12-22, which ran `signoff run` on signoff/core.toml and signoff/ennlux.toml (verdicts SIGNOFF PASS and SIGNOFF OPEN). The corners are those of the locked limits: tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C, high resistors), ss_hot (1.71 V, 85 C, high resistors) and ff_hot (1.89 V, 85 C, low resistors). The trim rows hold 12 fixed-seed mismatch samples at each corner. In every bench the core (three stages and the trim DAC) is the netlist extracted from its layout with capacitance only. The buffer, bias, followers, comparator and the kit cells are schematics with estimated wire loads, which is why signoff reports each row as met on the schematic. The search in the trim bench runs with seeded noise sized from `.noise` at the same corner and sample, so its noise figures are estimates.
+The figures below come from runs of `.ci/run` on fresh clones of commits 2959b2c and 370737b on 2026-12-22, which gave the same figures. Each ran `signoff run` on signoff/core.toml and signoff/ennlux.toml (verdicts SIGNOFF PASS and SIGNOFF OPEN). The corners are those of the locked limits: tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C, high resistors), ss_hot (1.71 V, 85 C, high resistors) and ff_hot (1.89 V, 85 C, low resistors). The trim rows hold 12 fixed-seed mismatch samples at each corner. In every bench the core (three stages and the trim DAC) is the netlist extracted from its layout with capacitance only. The buffer, bias, followers, comparator and the kit cells are schematics with estimated wire loads, which is why signoff reports each row as met on the schematic. The search in the trim bench runs with seeded noise sized from `.noise` at the same corner and sample, so its noise figures are estimates.
 
 | Row | Limit | Worst | Range over corners | Bench |
 |---|---|---|---|---|
@@ -119,7 +119,7 @@ The tests (measurement code with pytest, then the whole sign-off of every config
 make check
 ```
 
-Both commands install the Python packages first. `make check` needs the project's sign-off command `signoff`, which is installed on the design machines and runs the benches at every corner and mismatch sample. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`. It also needs ngspice 45 with the XSPICE code models and ivlng, Icarus Verilog 13, Magic, netgen, KLayout, and the SKY130 PDK under `$PDK_ROOT`. On 8 cores `.ci/run`, which runs `make check` from a clean build, took 1798 s in the run of section 1, less than a minute of it on the core and most of the rest on the trim bench's 48 runs of about 3.5 minutes each.
+Both commands install the Python packages first. `make check` needs the project's sign-off command `signoff`, which is installed on the design machines and runs the benches at every corner and mismatch sample. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`. It also needs ngspice 45 with the XSPICE code models and ivlng, Icarus Verilog 13, Magic, netgen, KLayout, and the SKY130 PDK under `$PDK_ROOT`. On 8 cores `.ci/run`, which runs `make check` from a clean build, took 1798 s and 1566 s in the two runs of section 1, less than a minute of it on the core and most of the rest on the trim bench's 48 runs of about 3.5 minutes each.
 
 Other targets: `make gds` draws the core, `make layout-png` redraws doc/layout.png, and `make crossings` runs the shortest bench of each block at the range crossings and rewrites doc/crossings.rst.
 
