@@ -20,7 +20,7 @@ MID_LOW      = 31
 MID_HIGH     = 32
 
 # Each value of the search's noise sequence is held 2 ns, far shorter than
-# the comparator's 12 ns input filter, so the noise is white where it counts.
+# the comparator's 15 ns input filter, so the noise is white where it counts.
 NOISE_HOLD   = 2e-9
 
 
