@@ -91,8 +91,8 @@ def main():
         result = run_crossing(name)
         rows = read_rows(name)
         status, lines = read_log(name)
-        sections.append((name, description, result.returncode, rows, status, lines))
         summary = outcome(result.returncode, rows, status)
+        sections.append((name, description, summary, rows, status, lines))
         print(f"  {summary}", flush=True)
         if summary.startswith("run failed"):
             failures += 1
@@ -129,10 +129,9 @@ def write_doc(run_name, sections):
     for bench, block in BENCHES:
         text += [f"   * - {bench}", f"     - {block}"]
 
-    for number, (name, description, code, rows, status, lines) in enumerate(sections, start=1):
+    for number, (name, description, summary, rows, status, lines) in enumerate(sections, start=1):
         title = f"{number} {name}"
         text += ["", title, "-" * len(title), "", f"Crossing: {description}.", ""]
-        summary = outcome(code, rows, status)
         text += [f"Outcome: {summary}.", ""]
         if rows:
             text += ["The rows judged at this crossing follow.", "",
