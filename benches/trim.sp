@@ -22,23 +22,24 @@ ennlux trim: offset search with seeded noise, comparator trip point and forced c
 * point, with the sensor charged. The search is released at 0.21 us, its first
 * trial code is applied at 0.84 us and it ends at 2.04 us, with noise on the
 * outputs until 2.05 us. After it, test_en fires the comparator on every third
-* clock edge (2.12 us + k 60 ns), as the search does, so its kickback leaves
-* the same memory on the input filter. From 2.10 us to 5.06 us a slow input
-* current sweeps the outputs through the trip point around the searched code.
-* From 5.07 us every code is forced in turn through load and code_in, one
-* every 60 ns, from 0 to 63, and applied on the edge 40 ns before a firing.
+* clock edge (2.12 us + k 60 ns, 50 firings), as the search does, so its
+* kickback leaves the same memory on the input filter. From 2.10 us to 5.06 us
+* a slow input current sweeps the outputs through the trip point around the
+* searched code. From 5.08 us every code from 0 to 63 is forced in turn through
+* load and code_in, one a clock, with the comparator idle. The outputs settle
+* to within 0.7 mV of their 40 ns value in 20 ns, so one clock is enough.
 vrst    rst_s   0       pwl(0 0 0.21u 0 0.211u {vdd})
 rrst    rst_s   rst_n   1k
-vtest   test_s  0       pulse(0 {vdd} 2.105u 100p 100p 19.8n 60n)
+vtest   test_s  0       pulse(0 {vdd} 2.105u 100p 100p 19.8n 60n 50)
 rtest   test_s  test_en 1k
 vload   load_s  0       pwl(0 0 5.07u 0 5.071u {vdd})
 rload   load_s  load    1k
-vci0    ci0     0       pulse(0 {vdd} 5.13u 100p 100p 59.9n 120n)
-vci1    ci1     0       pulse(0 {vdd} 5.19u 100p 100p 119.9n 240n)
-vci2    ci2     0       pulse(0 {vdd} 5.31u 100p 100p 239.9n 480n)
-vci3    ci3     0       pulse(0 {vdd} 5.55u 100p 100p 479.9n 960n)
-vci4    ci4     0       pulse(0 {vdd} 6.03u 100p 100p 959.9n 1920n)
-vci5    ci5     0       pulse(0 {vdd} 6.99u 100p 100p 1919.9n 3840n)
+vci0    ci0     0       pulse(0 {vdd} 5.09u 100p 100p 19.9n 40n)
+vci1    ci1     0       pulse(0 {vdd} 5.11u 100p 100p 39.9n 80n)
+vci2    ci2     0       pulse(0 {vdd} 5.15u 100p 100p 79.9n 160n)
+vci3    ci3     0       pulse(0 {vdd} 5.23u 100p 100p 159.9n 320n)
+vci4    ci4     0       pulse(0 {vdd} 5.39u 100p 100p 319.9n 640n)
+vci5    ci5     0       pulse(0 {vdd} 5.71u 100p 100p 639.9n 1280n)
 
 * trip sweep, about +-20 mV at the outputs
 itrip   in      0       pwl(0 0 2.09u 0 2.10u 1.2u 5.06u -1.2u 5.07u 0)
@@ -57,7 +58,7 @@ xlogic  vdd 0 clk_logic rst_n comp load ci0 ci1 ci2 ci3 ci4 ci5 d0 d1 d2 d3 d4 d
 set wr_singlescale
 set wr_vecnames
 save vdd outp outn comp d0 d1 d2 d3 d4 d5 xdut.xcmp.filtp xdut.xcmp.filtn
-tran 0.5n 8.95u
+tran 0.5n 6.37u
 let vdiff = v(outp) - v(outn)
 let vfilt = v(xdut.xcmp.filtp) - v(xdut.xcmp.filtn)
 let supply = v(vdd)

@@ -183,7 +183,7 @@ The findings and their state are listed in the table below.
      - One more DAC source lifts the outputs by 0.72 LSB while done is low
        (half an LSB to round, 0.22 LSB against the three-comparison bias).
        The 4.5 mV was the bench reading forced codes in the comparator's
-       kickback, now read before each firing.
+       kickback, now read clear of any firing.
      - trim bench with seeded noise, 12 samples a corner (search_code,
        trim_offset)
      - Code error 1 LSB or less in every sample, trim_offset 12.0 mV

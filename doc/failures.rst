@@ -176,6 +176,10 @@ wrote, run by hand with ngspice.
    trip points at ss_cold. Forced codes and the trip sweep are now read
    0.5 ns before their own firing, where the comparator samples. The
    search's own decisions agreed with the swept trip point within 0.15 mV.
+   Later, to shorten the bench by a third, the forced codes were stepped
+   one a clock with the comparator idle and read just before the next code.
+   In a tt sample those readings lay within 0.25 mV of readings 40 ns after
+   the code, and within 0.7 mV for code 0, which follows the largest step.
 
 4.5 Search one code low under noise
    With seeded noise and a half-LSB shift, the searched code was one below

@@ -30,9 +30,9 @@ RECOVERY_SPE   = 300e-9
 TRIM_START       = 0.84e-6
 TRIM_DONE        = 2.07e-6
 TRIM_SWEEP       = (2.12e-6, 5.06e-6)
-TRIM_SLOT        = 60e-9
 TRIM_FIRE_EVERY  = 60e-9
-TRIM_FORCED_FIRE = 5.12e-6
+TRIM_FORCED      = 5.08e-6
+TRIM_SLOT        = 20e-9
 DECISION_DELAY   = 10e-9
 
 # noise is checked while the logic waits at code 32 with the comparator idle
@@ -145,27 +145,26 @@ def trim(folder):
     code = search.codes(supply, [data[name] for name in bit_names()])
     searched = search.code_at(time, code, TRIM_DONE)
 
-    # forced codes, each read just before its firing
+    # forced codes, each read just before the next is applied
     outputs = {}
     for slot in range(trim_figures.CODES):
-        instant = TRIM_FORCED_FIRE + slot * TRIM_SLOT - READ_LEAD
+        instant = TRIM_FORCED + (slot + 1) * TRIM_SLOT - READ_LEAD
         held = search.code_at(time, code, instant)
         if held != slot:
             raise MeasurementError(f"code {held} is held where {slot} was forced")
         outputs[slot] = 1e3 * search.value_at(time, data["vdiff"], instant)
 
-    # trip point from the sweep around the searched code, else from the forced codes
+    # trip point from the sweep around the searched code
     edges = [TRIM_SWEEP[0] + index * TRIM_FIRE_EVERY
              for index in range(round((TRIM_SWEEP[1] - TRIM_SWEEP[0]) / TRIM_FIRE_EVERY) + 1)]
     values = [1e3 * search.value_at(time, data["vdiff"], edge - READ_LEAD) for edge in edges]
     high = search.decisions(time, data["comp"], supply, [edge + DECISION_DELAY for edge in edges])
     try:
         trip_mv = search.trip_point(values, high)
-    except MeasurementError:
-        fires = [TRIM_FORCED_FIRE + slot * TRIM_SLOT for slot in range(trim_figures.CODES)]
-        high = search.decisions(time, data["comp"], supply, [fire + DECISION_DELAY for fire in fires])
-        trip_mv = search.trip_point([outputs[slot] for slot in range(trim_figures.CODES)], high)
-        print("note: the trip point lies outside the sweep and is taken from the forced codes")
+    except MeasurementError as error:
+        raise MeasurementError(
+            f"{error}; the sweep spans {min(values):.1f} to {max(values):.1f} mV around searched "
+            f"code {searched}, so the search missed the trip point by more than that") from None
 
     result = trim_figures.figures(outputs, trip_mv, searched)
     changes = search.change_times(time, code)

@@ -153,37 +153,40 @@ SUPPLY    = 1.8
 SEARCHED  = 36
 TRIP_MV   = 1.0
 QUIET_MV  = 2.0
-TRIM_SLOT = 60e-9
+FIRE_EVERY = 60e-9
+CODE_SLOT  = 20e-9
+FORCED     = 5.08e-6
 
 
 def forced_mv(code):
     return 30.0 - (code - 31.5) * LSB
 
 
-def write_trim_record(folder, searched=SEARCHED, dip_mv=-5.0):
+def write_trim_record(folder, searched=SEARCHED, dip_mv=-5.0, trip_mv=TRIP_MV):
     """A trim run as the bench times it, with the comparator's kickback
-    ringing for 10 to 20 ns after every forced-code firing."""
-    from ennlux_meas import __main__ as benches
-
-    time = np.arange(0, 8.95e-6, 0.5e-9)
+    ringing for 10 to 20 ns after every sweep firing, and each forced code
+    overshooting for its first 10 ns."""
+    time = np.arange(0, 6.37e-6, 0.5e-9)
     code = np.full(time.size, 32)
     code[time >= 0.84e-6 + 50 * PERIOD] = searched
-    forced = time >= 5.08e-6
-    slots = np.clip(((time - 5.08e-6) // TRIM_SLOT).astype(int), 0, 63)
+    forced = time >= FORCED
+    slots = np.clip(((time - FORCED) // CODE_SLOT).astype(int), 0, 63)
     code[forced] = slots[forced]
 
     vdiff = np.array([forced_mv(c) for c in code])
     sweep = (time >= 2.10e-6) & (time < 5.07e-6)
     vdiff[sweep] += 20.0 - 40.0 * (time[sweep] - 2.10e-6) / 2.96e-6
-    fires = [benches.TRIM_FORCED_FIRE + slot * TRIM_SLOT for slot in range(64)]
-    for fire in fires:
-        vdiff[(time >= fire + 10e-9) & (time < fire + 20e-9)] += dip_mv
+    edges = np.arange(2.12e-6, 5.07e-6, FIRE_EVERY)
+    for edge in edges:
+        vdiff[(time >= edge + 10e-9) & (time < edge + 20e-9)] += dip_mv
+    for slot in range(64):
+        start = FORCED + slot * CODE_SLOT
+        vdiff[(time >= start) & (time < start + 10e-9)] += dip_mv
 
     comp = np.zeros(time.size)
-    edges = list(np.arange(2.12e-6, 5.07e-6, TRIM_SLOT)) + fires
     for edge in edges:
-        high = np.interp(edge - 1e-9, time, vdiff) > TRIP_MV
-        comp[(time >= edge + 1e-9) & (time < edge + TRIM_SLOT)] = SUPPLY * high
+        high = np.interp(edge - 1e-9, time, vdiff) > trip_mv
+        comp[(time >= edge + 1e-9) & (time < edge + FIRE_EVERY)] = SUPPLY * high
 
     vfilt = QUIET_MV * 1e-3 * np.sin(2 * np.pi * 25e6 * time)
     columns = {"time": time, "vdiff": vdiff * 1e-3, "vfilt": vfilt,
@@ -228,6 +231,13 @@ def test_trim_record_reads_forced_codes_clear_of_the_kickback(tmp_path, capsys):
 def test_trim_record_code_error_either_side(tmp_path, capsys, searched, error):
     write_trim_record(tmp_path, searched=searched)
     assert run_trim(tmp_path, capsys)["code_error_lsb"] == error
+
+
+def test_trim_record_trip_outside_the_sweep_fails(tmp_path):
+    from ennlux_meas import __main__ as benches
+    write_trim_record(tmp_path, trip_mv=80.0)
+    with pytest.raises(MeasurementError, match="missed the trip point"):
+        benches.trim(tmp_path)
 
 
 def test_trim_record_without_noise_run_fails(tmp_path):
