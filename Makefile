@@ -5,16 +5,18 @@ IVERILOG ?= iverilog
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF  ?= signoff
+OPENVAF  ?= openvaf
 CONFIG   := signoff/ennlux.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL_VVP  := build/rtl/ennlux_sar.vvp
 DAC      := cells/ennlux_dac.spice
 CORE_GDS := build/gds/ennlux_core.gds
+MODEL    := build/model/ennlux_channel.osdi
 
-.PHONY: setup all rtl dac gds layout-png test channel crossings signoff check clean
+.PHONY: setup all rtl dac gds model layout-png test channel crossings signoff check clean
 
-all: rtl dac gds
+all: rtl dac gds model
 
 # Python packages of the measurement code, tests and layout script
 setup:
@@ -26,6 +28,13 @@ rtl: $(RTL_VVP)
 $(RTL_VVP): rtl/ennlux_sar.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $<
+
+model: $(MODEL)
+
+# signoff loads it through [spice] osdi
+$(MODEL): model/ennlux_channel.va
+	@mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
 
 # the committed netlist must equal what its generator writes
 dac:

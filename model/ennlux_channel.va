@@ -1,0 +1,126 @@
+// ---------------------------------------------------------------------------
+// ennlux_channel.va : behavioural model of the Ennlux channel
+// ---------------------------------------------------------------------------
+//
+// Static output, with the code bits d[k] and done read as 0 or 1:
+//
+//   V(outp) - V(outn) = s * ( voff
+//                           + sum over k of dac_wk * (d[k] - c[k])
+//                           + dac_shift * (1 - done) )
+//
+// where c is code 32 (only c[5] is 1). s is the gain of stages 2 and 3
+// against its value at Vctrl = gain_ref_v, where the search runs, so s = 1
+// there. The weights are negative in the transistors, since a set bit pulls
+// the positive side down, and dac_shift is positive. comp is high when
+// V(outp) - V(outn) is above vcomp_off. The logic then keeps the trial bit,
+// which lowers the difference towards the trip point, so the search
+// converges.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module ennlux_channel(in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp, vdd, vss);
+    inout in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp, vdd, vss;
+    electrical in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp, vdd, vss;
+    electrical pole1, pole2, filtered;
+
+    // buffer
+    parameter real rin         = 25.0     from (0:inf);
+    parameter real lin         = 0.0      from [0:inf);
+    parameter real vin_dc      = 0.56;
+    parameter real rt          = 1430.0   from (0:inf);
+
+    // gain against Vctrl, stage 1 input to outputs
+    parameter real gain_max_db    = 23.0;
+    parameter real gain_ratio_min = 0.28   from (0:inf);
+    parameter real gain_slope     = 15.0   from [0:inf);
+    parameter real gain_von       = 1.46;
+    parameter real gain_soft      = 0.047  from (0:inf);
+    parameter real gain_ref_v     = 1.8;
+
+    // poles
+    parameter real fp1         = 500e6    from (0:inf);
+    parameter real fp2         = 1.5e9    from (0:inf);
+
+    // static output
+    parameter real voff        = 0.0;
+    parameter real dac_w0      = -3.5e-3;
+    parameter real dac_w1      = -7.0e-3;
+    parameter real dac_w2      = -14.0e-3;
+    parameter real dac_w3      = -28.0e-3;
+    parameter real dac_w4      = -56.0e-3;
+    parameter real dac_w5      = -112.0e-3;
+    parameter real dac_shift   = 5.0e-3;
+    parameter real vcm         = 0.7;
+    parameter real rout        = 10.0     from (0:inf);
+
+    // comparator
+    parameter real vcomp_off   = 0.0;
+    parameter real comp_width  = 0.5e-3   from (0:inf);
+    parameter real comp_tau    = 15e-9    from (0:inf);
+    parameter real logic_width = 0.02     from (0:inf);
+
+    branch (in, vss) anode;
+
+    analog function real degeneration;
+        input vctrl_v, minimum, slope, von, soft;
+        real vctrl_v, minimum, slope, von, soft, x;
+        begin
+            x = (vctrl_v - von) / soft;
+            degeneration = minimum + slope * soft * (x > 40 ? x : ln(1 + exp(x)));
+        end
+    endfunction
+
+    real supply, threshold, ratio, ratio_ref, gain_db, gain, scale, isig;
+    real b0, b1, b2, b3, b4, b5, search;
+    real vstatic, vdiff, decision;
+
+    analog begin
+        supply = V(vdd, vss);
+        threshold = supply / 2;
+
+        // input: rin with the loop's inductive rise
+        V(anode) <+ vin_dc + rin * I(anode) + lin * ddt(I(anode));
+        isig = I(anode);
+
+        // Each stage gives gain_max_db / 3 times r / (1 + r), where r is twice
+        // the degeneration conductance over the pair's gm and the triode adds
+        // a softplus of Vctrl to it.
+        ratio = degeneration(V(vctrl, vss), gain_ratio_min, gain_slope, gain_von, gain_soft);
+        ratio_ref = degeneration(gain_ref_v, gain_ratio_min, gain_slope, gain_von, gain_soft);
+        gain_db = gain_max_db + 60 * log(ratio / (1 + ratio));
+        gain = pow(10, gain_db / 20);
+
+        // trim enters after stage 1, so it scales with stages 2 and 3
+        scale = pow((ratio / (1 + ratio)) / (ratio_ref / (1 + ratio_ref)), 2);
+
+        // code bits and done
+        b0 = 0.5 * (1 + tanh((V(d0, vss) - threshold) / logic_width));
+        b1 = 0.5 * (1 + tanh((V(d1, vss) - threshold) / logic_width));
+        b2 = 0.5 * (1 + tanh((V(d2, vss) - threshold) / logic_width));
+        b3 = 0.5 * (1 + tanh((V(d3, vss) - threshold) / logic_width));
+        b4 = 0.5 * (1 + tanh((V(d4, vss) - threshold) / logic_width));
+        b5 = 0.5 * (1 + tanh((V(d5, vss) - threshold) / logic_width));
+        search = 0.5 * (1 - tanh((V(done, vss) - threshold) / logic_width));
+
+        vstatic = voff + dac_w0 * b0 + dac_w1 * b1 + dac_w2 * b2 + dac_w3 * b3
+                  + dac_w4 * b4 + dac_w5 * (b5 - 1) + dac_shift * search;
+
+        // two real poles, unit conductance at each node
+        I(pole1) <+ V(pole1) - (gain * rt * isig + scale * vstatic);
+        I(pole1) <+ ddt(V(pole1)) / (2 * `M_PI * fp1);
+        I(pole2) <+ V(pole2) - V(pole1);
+        I(pole2) <+ ddt(V(pole2)) / (2 * `M_PI * fp2);
+        vdiff = V(pole2);
+
+        // outputs
+        I(outp, vss) <+ (V(outp, vss) - (vcm + vdiff / 2)) / rout;
+        I(outn, vss) <+ (V(outn, vss) - (vcm - vdiff / 2)) / rout;
+
+        // comparator: input filter, then a smooth decision
+        I(filtered) <+ V(filtered) - vdiff;
+        I(filtered) <+ ddt(V(filtered)) * comp_tau;
+        decision = 0.5 * (1 + tanh((V(filtered) - vcomp_off) / comp_width));
+        I(comp, vss) <+ (V(comp, vss) - supply * decision) / rout;
+    end
+endmodule
