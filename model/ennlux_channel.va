@@ -22,13 +22,16 @@
 module ennlux_channel(in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp, vdd, vss);
     inout in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp, vdd, vss;
     electrical in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp, vdd, vss;
-    electrical pole1, pole2, filtered;
+    electrical loop, buffered, pole1, pole2, filtered;
 
     // buffer
-    parameter real rin         = 25.0     from (0:inf);
-    parameter real lin         = 0.0      from [0:inf);
+    parameter real rin         = 5.0      from (0:inf);
+    parameter real rin_hf      = 70.0     from (0:inf);
+    parameter real lin         = 40e-9    from [0:inf);
+    parameter real cin         = 10e-12   from [0:inf);
     parameter real vin_dc      = 0.56;
     parameter real rt          = 1430.0   from (0:inf);
+    parameter real fb          = 1e9      from (0:inf);
 
     // gain against Vctrl, stage 1 input to outputs
     parameter real gain_max_db    = 23.0;
@@ -60,7 +63,7 @@ module ennlux_channel(in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp,
     parameter real comp_tau    = 15e-9    from (0:inf);
     parameter real logic_width = 0.02     from (0:inf);
 
-    branch (in, vss) anode;
+    branch (in, loop) regulation;
 
     analog function real degeneration;
         input vctrl_v, minimum, slope, von, soft;
@@ -71,7 +74,7 @@ module ennlux_channel(in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp,
         end
     endfunction
 
-    real supply, threshold, ratio, ratio_ref, gain_db, gain, scale, isig;
+    real supply, threshold, rloop, ratio, ratio_ref, gain_db, gain, scale, isig;
     real b0, b1, b2, b3, b4, b5, search;
     real vstatic, vdiff, decision;
 
@@ -79,9 +82,19 @@ module ennlux_channel(in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp,
         supply = V(vdd, vss);
         threshold = supply / 2;
 
-        // input: rin with the loop's inductive rise
-        V(anode) <+ vin_dc + rin * I(anode) + lin * ddt(I(anode));
-        isig = I(anode);
+        // Input: the common-gate device alone (rin_hf), the regulation loop's
+        // branch (rloop and lin), which together give rin at DC, and cin.
+        // Only cin's current misses the buffer's output.
+        rloop = 1 / (1 / rin - 1 / rin_hf);
+        I(in, vss) <+ (V(in, vss) - vin_dc) / rin_hf;
+        V(regulation) <+ lin * ddt(I(regulation));
+        I(loop, vss) <+ (V(loop, vss) - vin_dc) / rloop;
+        I(in, vss) <+ cin * ddt(V(in, vss));
+        isig = (V(in, vss) - vin_dc) / rin_hf + I(regulation);
+
+        // transimpedance with the buffer's output pole
+        I(buffered) <+ V(buffered) - rt * isig;
+        I(buffered) <+ ddt(V(buffered)) / (2 * `M_PI * fb);
 
         // Each stage gives gain_max_db / 3 times r / (1 + r), where r is twice
         // the degeneration conductance over the pair's gm and the triode adds
@@ -107,7 +120,7 @@ module ennlux_channel(in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp,
                   + dac_w4 * b4 + dac_w5 * (b5 - 1) + dac_shift * search;
 
         // two real poles, unit conductance at each node
-        I(pole1) <+ V(pole1) - (gain * rt * isig + scale * vstatic);
+        I(pole1) <+ V(pole1) - (gain * V(buffered) + scale * vstatic);
         I(pole1) <+ ddt(V(pole1)) / (2 * `M_PI * fp1);
         I(pole2) <+ V(pole2) - V(pole1);
         I(pole2) <+ ddt(V(pole2)) / (2 * `M_PI * fp2);
