@@ -98,6 +98,28 @@ alter vdone dc = $supply
 unset appendwrite
 set wr_vecnames
 
+* Large signal: stage 1's input raised from 0 to 48 mV, the side that pulses
+* take. The test sources drive it negative, so their levels are negated.
+let level = 0
+while level < 13
+  let half = 0.002*level
+  let minus = -half
+  alter vtestp dc = $&minus
+  alter vtestn dc = $&half
+  op
+  let vin_stage = 2*half
+  let vdiff = v(outp) - v(outn)
+  wrdata model_large.txt vin_stage vdiff
+  set appendwrite
+  unset wr_vecnames
+  destroy all
+  let level = level + 1
+end
+alter vtestp dc = 0
+alter vtestn dc = 0
+unset appendwrite
+set wr_vecnames
+
 * cascade, stage 1 input to the outputs
 ac dec 20 1e5 1e10
 let gain_re = real(v(outp) - v(outn))

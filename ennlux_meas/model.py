@@ -12,6 +12,8 @@ BITS = 6
 # Fit bands. Below 2 MHz the buffer's bias filter moves its input
 # resistance by about 20 %, which no pulse sees.
 BUFFER_BAND  = (2e6, 1e9)
+# The buffer's roll-off is fitted over the SPE pulse's band only.
+TRANSFER_TOP = 300e6
 CASCADE_DROP = 0.3
 GAIN_REFERENCE_V = 1.8
 
@@ -202,11 +204,19 @@ def fit_buffer_input(frequency, impedance):
     return dict(zip(["rin", "rin_hf", "lin", "cin"], (float(value) for value in best)))
 
 
+def buffer_roll_off(frequency, fb, qb):
+    s = 2j * math.pi * np.asarray(frequency, dtype=float) / (2 * math.pi * fb)
+    return 1 / (1 + s / qb + s * s)
+
+
 def fit_buffer_transfer(frequency, total, inputs, cascade_gain, fp1, fp2):
-    """rt and the buffer's output pole fb from the whole transfer, anode
-    current to outputs, once the fitted input and cascade are divided out."""
+    """rt and the buffer's second-order roll-off (fb, qb) from the whole
+    transfer, anode current to outputs, once the fitted input and cascade
+    are divided out."""
     frequency, total = _response(frequency, total, "buffer transfer")
-    inside = (frequency >= BUFFER_BAND[0]) & (frequency <= BUFFER_BAND[1])
+    inside = (frequency >= BUFFER_BAND[0]) & (frequency <= TRANSFER_TOP)
+    if np.count_nonzero(inside) < 8:
+        raise MeasurementError("the buffer sweep does not cover its fit band")
     band, measured = frequency[inside], total[inside]
     device, whole = buffer_admittance(band, inputs["rin"], inputs["rin_hf"], inputs["lin"], inputs["cin"])
     known = (device / whole) * cascade_gain * two_poles(band, fp1, fp2)
@@ -215,13 +225,52 @@ def fit_buffer_transfer(frequency, total, inputs, cascade_gain, fp1, fp2):
     rt = float(abs(measured[0] / known[0]))
 
     def residual(p):
-        if p[0] <= 0:
+        if p[0] <= 0 or p[1] <= 0:
             return np.full(2 * band.size, 1e6)
-        s = 2j * math.pi * band
-        return _complex_log_error(rt * known / (1 + s / (2 * math.pi * p[0] * 1e9)), measured)
+        return _complex_log_error(rt * known * buffer_roll_off(band, p[0] * 1e9, p[1]), measured)
 
-    best = least_squares(residual, [1.0])
-    return {"rt": rt, "fb": float(best[0]) * 1e9}
+    best = least_squares(residual, [0.3, 0.6])
+    return {"rt": rt, "fb": float(best[0]) * 1e9, "qb": float(best[1])}
+
+
+# ---------------------------------------------------------------------------
+# Compression
+# ---------------------------------------------------------------------------
+def fit_compression(vin, vout, gain):
+    """vsat of vout = vsat tanh((gain vin + c) / vsat), c set by the first point.
+
+    vin starts at 0 and rises. gain is the small-signal gain.
+    """
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.ndim != 1 or vin.shape != vout.shape or vin.size < 4:
+        raise MeasurementError("the large-signal sweep needs four points or more")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
+        raise MeasurementError("a large-signal point is not finite")
+    if vin[0] != 0 or np.any(np.diff(vin) <= 0) or np.any(np.diff(vout) <= 0):
+        raise MeasurementError("the large-signal sweep must start at 0 and rise at input and output")
+    if not gain > 0:
+        raise MeasurementError("the small-signal gain must be positive")
+    linear = gain * vin[-1]
+    reached = vout[-1] - vout[0]
+    if reached >= linear:
+        raise MeasurementError("the output does not compress over the sweep")
+
+    def residual(p):
+        vsat = p[0] * linear
+        if vsat <= abs(vout[0]):
+            return np.full(vin.size, 1e6)
+        start = vsat * np.arctanh(vout[0] / vsat)
+        return vsat * np.tanh((gain * vin + start) / vsat) - vout
+
+    return float(least_squares(residual, [1.5])[0] * linear)
+
+
+def linear_equivalent(vout, vsat):
+    """The trim that the model's tanh turns into vout."""
+    if not abs(vout) < vsat:
+        raise MeasurementError(f"{vout:.4g} V lies beyond the compression's {vsat:.4g} V")
+    return float(vsat * math.atanh(vout / vsat))
 
 
 # ---------------------------------------------------------------------------
@@ -254,6 +303,7 @@ def fit_folder(folder):
     codes = read_wrdata(folder / "model_codes.txt", ["vdiff"])["vdiff"]
     cascade = read_wrdata(folder / "model_cascade.txt", ["frequency", "gain_re", "gain_im"])
     sweep = read_wrdata(folder / "model_gain.txt", ["vctrl_v", "gain_db"])
+    large = read_wrdata(folder / "model_large.txt", ["vin_stage", "vdiff"])
     buffer = read_wrdata(folder / "model_buffer.txt",
                          ["frequency", "zin_re", "zin_im", "ztotal_re", "ztotal_im"])
 
@@ -271,13 +321,18 @@ def fit_folder(folder):
     reference_db = 20 * math.log10(cascade_gain)
     curve["gain_max_db"] += reference_db - float(gain_db(GAIN_REFERENCE_V, *curve.values()))
 
+    # trim read through the compression
+    vsat = fit_compression(large["vin_stage"], large["vdiff"], cascade_gain)
+    voff = linear_equivalent(operating["vdiff_32"][0], vsat)
+    steps = dac_steps(voff, [linear_equivalent(value, vsat) for value in codes])
+
     parameters = {"vin_dc": operating["vin_dc"][0], "vcm": operating["vcm"][0],
-                  "voff": operating["vdiff_32"][0], "fp1": fp1, "fp2": fp2,
+                  "voff": voff, "vsat": vsat, "fp1": fp1, "fp2": fp2,
                   "gain_ref_v": GAIN_REFERENCE_V}
     parameters.update(inputs)
     parameters.update(transfer)
     parameters.update(curve)
-    parameters.update(dac_steps(operating["vdiff_32"][0], codes))
+    parameters.update(steps)
     parameters["gain_fit_error_db"] = worst_db
     return parameters
 
@@ -291,6 +346,7 @@ CARD = [
     ("vin_dc",         "fit_vin_dc_v",         1),
     ("rt",             "fit_rt_ohm",           1),
     ("fb",             "fit_fb_mhz",           1e-6),
+    ("qb",             "fit_qb",               1),
     ("gain_max_db",    "fit_gain_max_db",      1),
     ("gain_ratio_min", "fit_gain_ratio_min",   1),
     ("gain_slope",     "fit_gain_slope_per_v", 1),
@@ -307,6 +363,7 @@ CARD = [
     ("dac_w4",         "fit_dac_w4_mv",        1e3),
     ("dac_w5",         "fit_dac_w5_mv",        1e3),
     ("dac_shift",      "fit_dac_shift_mv",     1e3),
+    ("vsat",           "fit_vsat_mv",          1e3),
     ("vcm",            "fit_vcm_v",            1),
 ]
 

@@ -4,17 +4,16 @@
 //
 // Static output, with the code bits d[k] and done read as 0 or 1:
 //
-//   V(outp) - V(outn) = s * ( voff
-//                           + sum over k of dac_wk * (d[k] - c[k])
-//                           + dac_shift * (1 - done) )
+//   V(outp) - V(outn) = vsat * tanh(s * trim / vsat), about s * trim, where
 //
-// where c is code 32 (only c[5] is 1). s is the gain of stages 2 and 3
-// against its value at Vctrl = gain_ref_v, where the search runs, so s = 1
-// there. The weights are negative in the transistors, since a set bit pulls
-// the positive side down, and dac_shift is positive. comp is high when
-// V(outp) - V(outn) is above vcomp_off. The logic then keeps the trial bit,
-// which lowers the difference towards the trip point, so the search
-// converges.
+//   trim = voff + sum over k of dac_wk * (d[k] - c[k]) + dac_shift * (1 - done)
+//
+// and c is code 32 (only c[5] is 1). s is the gain of stages 2 and 3 against
+// its value at Vctrl = gain_ref_v, where the search runs, so s = 1 there. The
+// weights are negative in the transistors, since a set bit pulls the positive
+// side down, and dac_shift is positive. comp is high when V(outp) - V(outn)
+// is above vcomp_off. The logic then keeps the trial bit, which lowers the
+// difference towards the trip point, so the search converges.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -22,7 +21,7 @@
 module ennlux_channel(in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp, vdd, vss);
     inout in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp, vdd, vss;
     electrical in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp, vdd, vss;
-    electrical loop, buffered, pole1, pole2, filtered;
+    electrical loop, buffered, slope, pole1, pole2, filtered;
 
     // buffer
     parameter real rin         = 5.0      from (0:inf);
@@ -31,7 +30,8 @@ module ennlux_channel(in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp,
     parameter real cin         = 10e-12   from [0:inf);
     parameter real vin_dc      = 0.56;
     parameter real rt          = 1430.0   from (0:inf);
-    parameter real fb          = 1e9      from (0:inf);
+    parameter real fb          = 270e6    from (0:inf);
+    parameter real qb          = 0.6      from (0:inf);
 
     // gain against Vctrl, stage 1 input to outputs
     parameter real gain_max_db    = 23.0;
@@ -54,6 +54,7 @@ module ennlux_channel(in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp,
     parameter real dac_w4      = -56.0e-3;
     parameter real dac_w5      = -112.0e-3;
     parameter real dac_shift   = 5.0e-3;
+    parameter real vsat        = 0.45     from (0:inf);
     parameter real vcm         = 0.7;
     parameter real rout        = 10.0     from (0:inf);
 
@@ -92,9 +93,10 @@ module ennlux_channel(in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp,
         I(in, vss) <+ cin * ddt(V(in, vss));
         isig = (V(in, vss) - vin_dc) / rin_hf + I(regulation);
 
-        // transimpedance with the buffer's output pole
-        I(buffered) <+ V(buffered) - rt * isig;
-        I(buffered) <+ ddt(V(buffered)) / (2 * `M_PI * fb);
+        // transimpedance, with the buffer's second-order roll-off at fb
+        I(slope) <+ V(slope) - ddt(V(buffered)) / (2 * `M_PI * fb);
+        I(buffered) <+ V(buffered) + V(slope) / qb - rt * isig;
+        I(buffered) <+ ddt(V(slope)) / (2 * `M_PI * fb);
 
         // Each stage gives gain_max_db / 3 times r / (1 + r), where r is twice
         // the degeneration conductance over the pair's gm and the triode adds
@@ -120,7 +122,8 @@ module ennlux_channel(in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp,
                   + dac_w4 * b4 + dac_w5 * (b5 - 1) + dac_shift * search;
 
         // two real poles, unit conductance at each node
-        I(pole1) <+ V(pole1) - (gain * V(buffered) + scale * vstatic);
+        // stage 3 compresses the sum, signal and trim alike
+        I(pole1) <+ V(pole1) - vsat * tanh((gain * V(buffered) + scale * vstatic) / vsat);
         I(pole1) <+ ddt(V(pole1)) / (2 * `M_PI * fp1);
         I(pole2) <+ V(pole2) - V(pole1);
         I(pole2) <+ ddt(V(pole2)) / (2 * `M_PI * fp2);
