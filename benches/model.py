@@ -46,6 +46,9 @@ def main():
     print_figure("spe_error_pct", 100 * abs(model_mv - transistor_mv) / transistor_mv)
     for name, value in model_fit.figures(parameters):
         print_figure(name, value)
+
+    # trim monotonic from the fitted steps
+    print_figure("trim_min_fall_mv", 1e3 * model_fit.smallest_fall(parameters))
     return 0
 
 

@@ -294,6 +294,17 @@ def dac_steps(vdiff_32, rows):
     return steps
 
 
+def smallest_fall(steps):
+    """Smallest fall of the output from one code to the next, over all 63
+    steps. A set bit must pull the output down, so a rise is negative."""
+    weights = [steps[f"dac_w{bit}"] for bit in range(BITS)]
+    if not all(math.isfinite(weight) for weight in weights):
+        raise MeasurementError("a DAC step is not finite")
+    levels = [sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+              for code in range(2 ** BITS)]
+    return min(low - high for low, high in zip(levels, levels[1:]))
+
+
 # ---------------------------------------------------------------------------
 # Run folder
 # ---------------------------------------------------------------------------

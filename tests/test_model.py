@@ -149,6 +149,29 @@ def test_short_or_garbled_code_rows_fail():
         model.dac_steps(0.0, rows)
 
 
+@pytest.mark.parametrize("flipped", [None, 0, 4, 5])
+def test_smallest_fall_finds_a_flipped_group(flipped):
+    weights = [-6.4e-3 * 2 ** bit for bit in range(6)]
+    if flipped is not None:
+        weights[flipped] = -weights[flipped]
+    steps = {f"dac_w{bit}": weights[bit] for bit in range(6)}
+    fall = model.smallest_fall(steps)
+    if flipped is None:
+        assert fall == pytest.approx(6.4e-3)
+    else:
+        assert fall < -6e-3
+
+
+def test_uneven_steps_give_the_worst_fall_in_either_order():
+    weights = [-6.0e-3, -13.0e-3, -25.0e-3, -52.0e-3, -100.0e-3, -203.0e-3]
+    steps = {f"dac_w{bit}": weights[bit] for bit in range(6)}
+    # code 15 to 16: -100 + 96 mV; code 31 to 32: -203 + 196 mV
+    assert model.smallest_fall(steps) == pytest.approx(4.0e-3)
+    weights[4], weights[5] = -104.0e-3, -196.0e-3
+    steps = {f"dac_w{bit}": weights[bit] for bit in range(6)}
+    assert model.smallest_fall(steps) == pytest.approx(-4.0e-3)
+
+
 # Card and run folder
 
 def test_card_lists_every_parameter(tmp_path):
