@@ -14,7 +14,7 @@ DAC      := cells/ennlux_dac.spice
 CORE_GDS := build/gds/ennlux_core.gds
 MODEL    := build/model/ennlux_channel.osdi
 
-.PHONY: setup all rtl dac gds model layout-png test channel crossings signoff check clean
+.PHONY: setup all rtl dac gds model layout-png test channel crossings records-trains records-gain signoff check clean
 
 all: rtl dac gds model
 
@@ -59,6 +59,13 @@ channel: setup rtl
 # range crossings, outside CI; writes doc/crossings.rst
 crossings: all
 	$(PYTHON) crossings/run.py
+
+# model records, outside CI; each rewrites its section of doc/records.rst
+records-trains: all
+	$(PYTHON) model/records.py trains
+
+records-gain: all
+	$(PYTHON) model/records.py gain
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -3,46 +3,18 @@ ennlux model spe: single-photoelectron pulse through the Verilog-A model
 * model_spe.sp : SPE pulse through the fitted model
 * ---------------------------------------------------------------------------
 * Run by model.py, which writes the fitted card model_card.spice first. The
-* sensor, its avalanche, the sources and the loads are those of spe.sp.
+* avalanche and the run are those of spe.sp.
 
 * ---------------------------------------------------------------------------
 * include
 * ---------------------------------------------------------------------------
-.include $ROOT/benches/lib/sipm.spice
-.include model_card.spice
+.include $ROOT/benches/lib/model_channel.spice
 .option num_threads=1
 
 * ---------------------------------------------------------------------------
 * sources
 * ---------------------------------------------------------------------------
-vsup    vdd_s   0       {vdd}
-rsup    vdd_s   vdd     0.5
-cdec    vdd     0       1n
-vvctrl  vctrl_s 0       1.8
-rvctrl  vctrl_s vctrl   1k
-
-* code 32, search ended
-vhi     hi      0       {vdd}
-rd0     0       d0      1k
-rd1     0       d1      1k
-rd2     0       d2      1k
-rd3     0       d3      1k
-rd4     0       d4      1k
-rd5     hi      d5      1k
-rdone   hi      done    1k
-
-* sensor
-xsup    cathode 0       sipm_supply
-xsipm   cathode in      cell    sipm
 xaval   cathode cell    sipm_avalanche t0=50n
-
-* ---------------------------------------------------------------------------
-* model
-* ---------------------------------------------------------------------------
-nchan   in vctrl d0 d1 d2 d3 d4 d5 done outp outn comp vdd 0 ennlux_fit
-clp     outp    0       0.5p
-cln     outn    0       0.5p
-ccomp   comp    0       5f
 
 * ---------------------------------------------------------------------------
 * control

@@ -5,6 +5,7 @@ import math
 
 import numpy as np
 
+from ennlux_meas import pulse
 from ennlux_meas.io import MeasurementError, read_wrdata
 
 BITS = 6
@@ -303,6 +304,44 @@ def smallest_fall(steps):
     levels = [sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
               for code in range(2 ** BITS)]
     return min(low - high for low, high in zip(levels, levels[1:]))
+
+
+# ---------------------------------------------------------------------------
+# Pulse trains
+# ---------------------------------------------------------------------------
+def read_train(path):
+    """time and vdiff of a long train. numpy reads it, since the table is
+    too long for read_wrdata. Points closer than the table's nine digits
+    (steps at the avalanche edges) are dropped."""
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header[:1] != ["time"] or "vdiff" not in header:
+            raise MeasurementError(f"{path}: header {header} lacks time and vdiff")
+        try:
+            table = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasurementError(f"{path}: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: garbled table")
+    time, vdiff = table[:, 0], table[:, header.index("vdiff")]
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return time[keep], vdiff[keep]
+
+
+def train_baselines(time, vdiff, onsets, rest, limit):
+    """Mean and largest baseline before each pulse against the mean over the
+    rest window, and the share of pulses that start beyond limit, all in V."""
+    if rest[1] >= onsets[0]:
+        raise MeasurementError("the rest window must end before the first pulse")
+    level = pulse.mean(time, vdiff, *rest)
+    levels = np.asarray(pulse.baselines(time, vdiff, onsets)) - level
+    return {
+        "shift": float(np.mean(levels)),
+        "worst": float(levels[np.argmax(np.abs(levels))]),
+        "piled": float(np.mean(np.abs(levels) > limit)),
+    }
 
 
 # ---------------------------------------------------------------------------

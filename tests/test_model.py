@@ -172,6 +172,40 @@ def test_uneven_steps_give_the_worst_fall_in_either_order():
     assert model.smallest_fall(steps) == pytest.approx(-4.0e-3)
 
 
+# Pulse trains
+
+def write_train(path, onsets, tail):
+    """Rest at 0.1 V, each pulse a 1 ns step of 0.2 V then tail volts for 50 ns."""
+    time = np.arange(0, onsets[-1] + 100e-9, 0.5e-9)
+    vdiff = np.full(time.size, 0.1)
+    for onset in onsets:
+        vdiff[(time >= onset) & (time < onset + 1e-9)] += 0.2
+        vdiff[(time >= onset + 1e-9) & (time < onset + 51e-9)] += tail
+    rows = "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, vdiff))
+    path.write_text("time vdiff\n" + rows + "\n")
+
+
+@pytest.mark.parametrize("tail", [0.008, -0.008])
+def test_train_baselines_see_a_pulse_on_a_tail(tmp_path, tail):
+    onsets = [1e-6, 1.02e-6, 1.5e-6, 2e-6]
+    write_train(tmp_path / "train.txt", onsets, tail)
+    time, vdiff = model.read_train(tmp_path / "train.txt")
+    figures = model.train_baselines(time, vdiff, onsets, (0.5e-6, 0.9e-6), 0.005)
+    assert figures["shift"] == pytest.approx(tail / 4, abs=1e-6)
+    assert figures["worst"] == pytest.approx(tail, abs=1e-6)
+    assert figures["piled"] == pytest.approx(0.25)
+
+
+def test_garbled_train_fails(tmp_path):
+    write_train(tmp_path / "train.txt", [1e-6, 2e-6], 0.0)
+    path = tmp_path / "train.txt"
+    path.write_text(path.read_text().replace("1.000000000e-01", "nan", 1))
+    with pytest.raises(MeasurementError):
+        model.read_train(path)
+    with pytest.raises(MeasurementError):
+        model.read_train(tmp_path / "missing.txt")
+
+
 # Card and run folder
 
 def test_card_lists_every_parameter(tmp_path):
