@@ -23,46 +23,48 @@ module ennlux_channel(in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp,
     electrical in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp, vdd, vss;
     electrical loop, buffered, slope, pole1, pole2, filtered;
 
+    // Defaults are the fit at tt; the model bench prints its own card.
+
     // buffer
-    parameter real rin         = 5.0      from (0:inf);
-    parameter real rin_hf      = 70.0     from (0:inf);
-    parameter real lin         = 40e-9    from [0:inf);
-    parameter real cin         = 10e-12   from [0:inf);
-    parameter real vin_dc      = 0.56;
-    parameter real rt          = 1430.0   from (0:inf);
-    parameter real fb          = 270e6    from (0:inf);
-    parameter real qb          = 0.6      from (0:inf);
+    parameter real rin            = 4.87       from (0:inf);
+    parameter real rin_hf         = 71.2       from (0:inf);
+    parameter real lin            = 49.5e-9    from [0:inf);
+    parameter real cin            = 6.51e-12   from [0:inf);
+    parameter real vin_dc         = 0.562;
+    parameter real rt             = 1431.0     from (0:inf);
+    parameter real fb             = 268.5e6    from (0:inf);
+    parameter real qb             = 0.596      from (0:inf);
 
     // gain against Vctrl, stage 1 input to outputs
-    parameter real gain_max_db    = 23.0;
-    parameter real gain_ratio_min = 0.28   from (0:inf);
-    parameter real gain_slope     = 15.0   from [0:inf);
-    parameter real gain_von       = 1.46;
-    parameter real gain_soft      = 0.047  from (0:inf);
+    parameter real gain_max_db    = 23.02;
+    parameter real gain_ratio_min = 0.2755     from (0:inf);
+    parameter real gain_slope     = 15.08      from [0:inf);
+    parameter real gain_von       = 1.464;
+    parameter real gain_soft      = 0.0467     from (0:inf);
     parameter real gain_ref_v     = 1.8;
 
     // poles
-    parameter real fp1         = 500e6    from (0:inf);
-    parameter real fp2         = 1.5e9    from (0:inf);
+    parameter real fp1            = 693.8e6    from (0:inf);
+    parameter real fp2            = 693.8e6    from (0:inf);
 
     // static output
-    parameter real voff        = 0.0;
-    parameter real dac_w0      = -3.5e-3;
-    parameter real dac_w1      = -7.0e-3;
-    parameter real dac_w2      = -14.0e-3;
-    parameter real dac_w3      = -28.0e-3;
-    parameter real dac_w4      = -56.0e-3;
-    parameter real dac_w5      = -112.0e-3;
-    parameter real dac_shift   = 5.0e-3;
-    parameter real vsat        = 0.45     from (0:inf);
-    parameter real vcm         = 0.7;
-    parameter real rout        = 10.0     from (0:inf);
+    parameter real voff           = -3.06e-3;
+    parameter real dac_w0         = -6.42e-3;
+    parameter real dac_w1         = -12.83e-3;
+    parameter real dac_w2         = -25.68e-3;
+    parameter real dac_w3         = -51.34e-3;
+    parameter real dac_w4         = -103.02e-3;
+    parameter real dac_w5         = -205.41e-3;
+    parameter real dac_shift      = 4.41e-3;
+    parameter real vsat           = 0.419      from (0:inf);
+    parameter real vcm            = 0.696;
+    parameter real rout           = 10.0       from (0:inf);
 
     // comparator
-    parameter real vcomp_off   = 0.0;
-    parameter real comp_width  = 0.5e-3   from (0:inf);
-    parameter real comp_tau    = 15e-9    from (0:inf);
-    parameter real logic_width = 0.02     from (0:inf);
+    parameter real vcomp_off      = 0.0;
+    parameter real comp_width     = 0.5e-3     from (0:inf);
+    parameter real comp_tau       = 15e-9      from (0:inf);
+    parameter real logic_width    = 0.02       from (0:inf);
 
     branch (in, loop) regulation;
 
@@ -121,8 +123,7 @@ module ennlux_channel(in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp,
         vstatic = voff + dac_w0 * b0 + dac_w1 * b1 + dac_w2 * b2 + dac_w3 * b3
                   + dac_w4 * b4 + dac_w5 * (b5 - 1) + dac_shift * search;
 
-        // two real poles, unit conductance at each node
-        // stage 3 compresses the sum, signal and trim alike
+        // stage 3 compresses signal and trim alike, then two real poles
         I(pole1) <+ V(pole1) - vsat * tanh((gain * V(buffered) + scale * vstatic) / vsat);
         I(pole1) <+ ddt(V(pole1)) / (2 * `M_PI * fp1);
         I(pole2) <+ V(pole2) - V(pole1);
