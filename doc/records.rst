@@ -21,7 +21,7 @@ The figures of each rate are listed below.
 
    * - Rate (Mcps)
      - Mean baseline shift (mV)
-     - Largest baseline (mV)
+     - Farthest baseline (mV)
      - Pile-up (%)
      - Outcome
    * - 0.25
@@ -30,12 +30,27 @@ The figures of each rate are listed below.
      - 0.44
      - within the limit
    * - 0.5
-     - 
-     - 
-     - 
-     - run failed: model_train.sp failed (1, ['error', 'aborted']), see /work/wt_model/build/records/trains/0.5mcps/model_train.log
+     - 0.839
+     - 203
+     - 0.74
+     - within the limit
+   * - 1
+     - 1.63
+     - 205
+     - 1.56
+     - within the limit
+   * - 2
+     - 3.6
+     - 298
+     - 3.54
+     - within the limit
+   * - 4
+     - 7.98
+     - 312
+     - 7.44
+     - limit missed
 
-Run: make records-trains, commit 8b92eb2.
+Run: make records-trains, commit 6129b14.
 
 .. end trains
 
@@ -44,7 +59,7 @@ Run: make records-trains, commit 8b92eb2.
 Gain against Vctrl
 ------------------
 
-At each corner the model bench fitted the model's parameters (``signoff sim signoff/ennlux.toml model --corner tt`` with the corner's name), and the model was then run at that corner from Vctrl 0.8 V to 1.8 V. The transistor column is the cascade's gain at 10 MHz from the same bench run. The model column is its transfer from the anode current to the outputs at 100 kHz over the fitted rt. Both are in dB.
+At each corner the model bench fitted the model's parameters (``signoff sim signoff/ennlux.toml model --corner CORNER``), and the model was then run at that corner from Vctrl 0.8 V to 1.8 V. The transistor column is the cascade's gain at 10 MHz from the same bench run. The model column is its transfer from the anode current to the outputs at 100 kHz over the fitted rt. Both are in dB.
 
 The span, the largest difference and the curve at each corner are listed below.
 
@@ -274,7 +289,7 @@ The span, the largest difference and the curve at each corner are listed below.
      - 12.50
      - 12.59
 
-Run: make records-gain, commit 8b92eb2.
+Run: make records-gain, commit 6129b14.
 
 .. end gain
 
