@@ -22,9 +22,9 @@ PROCESSES = 2
 def run_transistors(folder):
     # no noise is injected in these decks
     decks = [compose(name, folder, 0.0) for name in ("model_blocks.sp", "spe.sp")]
+    # a failed run raises here
     with ThreadPoolExecutor(PROCESSES) as pool:
-        for result in pool.map(simulate, decks):
-            pass
+        list(pool.map(simulate, decks))
 
 
 def main():
