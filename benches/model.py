@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------------------
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,16 +14,11 @@ from ennlux_meas import model as model_fit            # noqa: E402
 from ennlux_meas.__main__ import spe_peak_mv          # noqa: E402
 from ennlux_meas.io import MeasurementError, print_figure  # noqa: E402
 
-# two ngspice processes at a time, one thread each
-PROCESSES = 2
-
 
 def run_transistors(folder):
-    # no noise is injected in these decks
-    decks = [compose(name, folder, 0.0) for name in ("model_blocks.sp", "spe.sp")]
-    # a failed run raises here
-    with ThreadPoolExecutor(PROCESSES) as pool:
-        list(pool.map(simulate, decks))
+    # no noise injected; one process at a time, and a failed run raises
+    for name in ("model_blocks.sp", "spe.sp"):
+        simulate(compose(name, folder, 0.0))
 
 
 def main():

@@ -331,14 +331,16 @@ def read_train(path):
 
 
 def train_baselines(time, vdiff, onsets, rest, limit):
-    """Mean and largest baseline before each pulse against the mean over the
-    rest window, and the share of pulses that start beyond limit, all in V."""
+    """Mean, median and largest baseline before each pulse against the mean
+    over the rest window, and the share of pulses that start beyond limit,
+    all in V."""
     if rest[1] >= onsets[0]:
         raise MeasurementError("the rest window must end before the first pulse")
     level = pulse.mean(time, vdiff, *rest)
     levels = np.asarray(pulse.baselines(time, vdiff, onsets)) - level
     return {
         "shift": float(np.mean(levels)),
+        "median": float(np.median(levels)),
         "worst": float(levels[np.argmax(np.abs(levels))]),
         "piled": float(np.mean(np.abs(levels) > limit)),
     }

@@ -29,7 +29,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 # ---------------------------------------------------------------------------
 TRAIN_CORNER  = "tt"
 TRAIN_PULSES  = 10000
-TRAIN_RATES   = [0.25e6, 0.5e6, 1e6, 2e6, 4e6, 8e6]
+TRAIN_RATES   = [0.25e6, 0.5e6, 1e6, 2e6, 4e6, 8e6, 16e6, 32e6, 64e6]
 TRAIN_SEED    = 1
 TRAIN_START   = 1e-6
 TRAIN_REST    = (0.5e-6, 0.9e-6)
@@ -100,7 +100,8 @@ def train_source(onsets):
 def train_figures(folder, onsets):
     time, vdiff = model_fit.read_train(folder / "model_train.txt")
     figures = model_fit.train_baselines(time, vdiff, onsets, TRAIN_REST, BASELINE_LIMIT_MV / 1e3)
-    return {"shift_mv": 1e3 * figures["shift"], "worst_mv": 1e3 * figures["worst"],
+    return {"shift_mv": 1e3 * figures["shift"], "median_mv": 1e3 * figures["median"],
+            "worst_mv": 1e3 * figures["worst"],
             "piled_pct": 100 * figures["piled"]}
 
 
@@ -117,7 +118,7 @@ def trains():
             rows.append((rate, None, str(error)))
             break
         rows.append((rate, figures, None))
-        if figures["shift_mv"] > BASELINE_LIMIT_MV:
+        if abs(figures["median_mv"]) > BASELINE_LIMIT_MV:
             break
     return rows, command
 
@@ -130,9 +131,11 @@ def trains_section(rows, command):
         f"Trains of {TRAIN_PULSES} SPE pulses at Poisson times (numpy default_rng, seed "
         f"{TRAIN_SEED}) were run through the model, with the parameters fitted at {TRAIN_CORNER} "
         f"by ``{command}``. Each avalanche is a triangle of 160 fC. The baseline is the mean over "
-        "1 ns ending 5 ns before each pulse, against the mean before the train. The rate rises "
-        f"until the mean baseline shift passes {BASELINE_LIMIT_MV:g} mV. The pile-up column gives "
-        f"the share of pulses that start more than {BASELINE_LIMIT_MV:g} mV from rest.",
+        "1 ns ending 5 ns before each pulse, against the mean before the train. Pulses that land "
+        "on the tail of an earlier one pull the mean up, so the rate rises until the median "
+        f"baseline, on which most pulses sit, moves by more than {BASELINE_LIMIT_MV:g} mV. The "
+        f"pile-up column gives the share of pulses that start more than {BASELINE_LIMIT_MV:g} mV "
+        "from rest.",
         "",
         "The figures of each rate are listed below.",
         "",
@@ -140,6 +143,7 @@ def trains_section(rows, command):
         "   :header-rows: 1",
         "",
         "   * - Rate (Mcps)",
+        "     - Median baseline shift (mV)",
         "     - Mean baseline shift (mV)",
         "     - Farthest baseline (mV)",
         "     - Pile-up (%)",
@@ -147,10 +151,11 @@ def trains_section(rows, command):
     ]
     for rate, figures, failure in rows:
         if figures is None:
-            lines += [f"   * - {rate / 1e6:g}", "     - ", "     - ", "     - ", f"     - run failed: {failure}"]
+            lines += [f"   * - {rate / 1e6:g}"] + ["     - "] * 4 + [f"     - run failed: {failure}"]
             continue
-        outcome = "within the limit" if figures["shift_mv"] <= BASELINE_LIMIT_MV else "limit missed"
-        lines += [f"   * - {rate / 1e6:g}", f"     - {figures['shift_mv']:.3g}",
+        outcome = "within the limit" if abs(figures["median_mv"]) <= BASELINE_LIMIT_MV else "limit missed"
+        lines += [f"   * - {rate / 1e6:g}", f"     - {figures['median_mv']:.3g}",
+                  f"     - {figures['shift_mv']:.3g}",
                   f"     - {figures['worst_mv']:.3g}", f"     - {figures['piled_pct']:.3g}",
                   f"     - {outcome}"]
     return lines

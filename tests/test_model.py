@@ -192,6 +192,7 @@ def test_train_baselines_see_a_pulse_on_a_tail(tmp_path, tail):
     time, vdiff = model.read_train(tmp_path / "train.txt")
     figures = model.train_baselines(time, vdiff, onsets, (0.5e-6, 0.9e-6), 0.005)
     assert figures["shift"] == pytest.approx(tail / 4, abs=1e-6)
+    assert figures["median"] == pytest.approx(0.0, abs=1e-6)
     assert figures["worst"] == pytest.approx(tail, abs=1e-6)
     assert figures["piled"] == pytest.approx(0.25)
 
