@@ -12,7 +12,11 @@ RTL_VVP  := build/rtl/ennlux_sar.vvp
 DAC      := cells/ennlux_dac.spice
 CORE_GDS := build/gds/ennlux_core.gds
 
-.PHONY: setup all rtl dac gds layout-png test channel crossings signoff check clean
+# run folder and its label for the datasheet plots
+RUN       ?= build/signoff/ennlux
+RUN_LABEL ?=
+
+.PHONY: setup all rtl dac gds layout-png plots test channel crossings signoff check clean
 
 all: rtl dac gds
 
@@ -39,6 +43,11 @@ gds: setup
 
 layout-png: gds
 	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/layout.png
+
+# The default label names the commit checked out now, so give RUN_LABEL
+# whenever the run was made at another commit.
+plots: setup
+	$(PYTHON) doc/plots.py $(RUN) --out doc $(if $(RUN_LABEL),--label "$(RUN_LABEL)")
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,322 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# plots.py : datasheet plots from one sign-off run
+# ---------------------------------------------------------------------------
+import argparse
+import csv
+import math
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ennlux_meas.io import MeasurementError, read_wrdata  # noqa: E402
+
+CORNERS       = ("tt", "ss_cold", "ss_hot", "ff_hot")
+COLOURS       = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ss_hot": "#d62728", "ff_hot": "#ff7f0e"}
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+# 600 by 400 pixels
+FIGURE_SIZE   = (6.0, 4.0)
+DPI           = 100
+
+# the SPE source fires at 50 ns
+SPE_WINDOW_NS = (40.0, 150.0)
+
+
+# ---------------------------------------------------------------------------
+# Reading a run
+# ---------------------------------------------------------------------------
+
+def spec_folder(run):
+    folder = Path(run) / "spec"
+    if not (folder / "values.csv").is_file():
+        raise MeasurementError(f"{run}: no spec/values.csv, so this is not a signoff run or sim folder")
+    return folder
+
+
+def parse_where(where):
+    """(corner, sample, conditions) from a values.csv place such as 'tt sample 3'."""
+    words = where.split()
+    if not words:
+        raise MeasurementError("empty place in values.csv")
+    sample = None
+    if len(words) >= 3 and words[-2] == "sample":
+        try:
+            sample = int(words[-1])
+        except ValueError:
+            raise MeasurementError(f"place '{where}': sample '{words[-1]}' is not a whole number") from None
+        words = words[:-2]
+    return words[0], sample, tuple(words[1:])
+
+
+def read_values(path):
+    """Every printed figure of a run, as dicts with row, corner, sample, value, unit and netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != VALUES_HEADER:
+        raise MeasurementError(f"{path}: header is {rows[0] if rows else 'missing'}, expected {VALUES_HEADER}")
+
+    values = []
+    for number, fields in enumerate(rows[1:], start=2):
+        if not fields:
+            continue
+        if len(fields) != len(VALUES_HEADER):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
+        row, where, text, unit, netlist = fields
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: value '{text}' is not a number") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}:{number}: value of {row} is {text}")
+        corner, sample, conditions = parse_where(where)
+        values.append({"row": row, "corner": corner, "sample": sample, "conditions": conditions,
+                       "value": value, "unit": unit, "netlist": netlist})
+    if not values:
+        raise MeasurementError(f"{path}: no figures")
+    return values
+
+
+def point_folder(run, bench, corner, sample=None):
+    name = corner if sample is None else f"{corner}_sample_{sample}"
+    folder = Path(run) / "spec" / bench / name
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: no such run of bench {bench}")
+    return folder
+
+
+def corner_tables(run, bench, filename, columns, corners=CORNERS):
+    """{corner: {column: list}} from the table that one bench wrote at each corner."""
+    return {corner: read_wrdata(point_folder(run, bench, corner) / filename, columns) for corner in corners}
+
+
+def sample_offsets(values, corners=CORNERS):
+    """{corner: [(sample, untrimmed mV, trimmed mV)]}, sorted by sample.
+
+    untrimmed_offset carries its sign and trim_offset is a magnitude, as the
+    trim bench prints them. Every sample must have both."""
+    found = {corner: {} for corner in corners}
+    for entry in values:
+        if entry["row"] not in ("untrimmed_offset", "trim_offset") or entry["conditions"]:
+            continue
+        if entry["corner"] not in found:
+            continue
+        if entry["sample"] is None:
+            raise MeasurementError(f"{entry['row']} at {entry['corner']} has no mismatch sample")
+        pair = found[entry["corner"]].setdefault(entry["sample"], {})
+        if entry["row"] in pair:
+            raise MeasurementError(f"{entry['row']} is given twice for {entry['corner']} sample {entry['sample']}")
+        pair[entry["row"]] = entry["value"]
+
+    offsets = {}
+    for corner, samples in found.items():
+        if not samples:
+            raise MeasurementError(f"no trim samples at {corner}")
+        for sample, pair in samples.items():
+            if len(pair) != 2:
+                raise MeasurementError(f"{corner} sample {sample} lacks {({'untrimmed_offset', 'trim_offset'} - set(pair)).pop()}")
+        offsets[corner] = [(sample, samples[sample]["untrimmed_offset"], samples[sample]["trim_offset"])
+                           for sample in sorted(samples)]
+    return offsets
+
+
+def netlist_kinds(run):
+    """(extracted, schematic): the project's cells that the run simulated from
+    layout and from schematic, read from the netlists that signoff wrote."""
+    folder = Path(run) / "netlists"
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: no such folder")
+    extracted, schematic = [], []
+    for path in sorted(folder.glob("ennlux_*.spice")):
+        if path.name.endswith(".schematic.spice"):
+            schematic.append(path.name[:-len(".schematic.spice")])
+            continue
+        first = path.read_text().split("\n", 1)[0].lower()
+        if "extracted" not in first:
+            raise MeasurementError(f"{path}: neither a schematic nor an extracted netlist ({first!r})")
+        extracted.append(path.stem)
+    if not extracted and not schematic:
+        raise MeasurementError(f"{folder}: no netlists of the project's cells")
+    return extracted, schematic
+
+
+def netlist_words(run):
+    """Short words for a title and a longer line for the footer."""
+    extracted, schematic = netlist_kinds(run)
+    short = "extracted core" if "ennlux_core" in extracted else "schematic core"
+    parts = [f"extracted {', '.join(extracted)}"] * bool(extracted) + [f"schematic {', '.join(schematic)}"] * bool(schematic)
+    return short, "; ".join(parts)
+
+
+def limit(config, row, key):
+    """A row's min or max from the configuration and the files that it includes."""
+    config = Path(config)
+    try:
+        settings = tomllib.loads(config.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"{config}: {error}") from None
+    for spec in settings.get("spec", []):
+        if spec.get("name") == row and key in spec:
+            return float(spec[key])
+    included = settings.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        try:
+            return limit(ROOT / name, row, key)
+        except MeasurementError:
+            continue
+    raise MeasurementError(f"{config}: row {row} has no {key}")
+
+
+def describe(run):
+    """Default run label: which command wrote the folder and the commit checked out now."""
+    kind = "signoff run" if (Path(run) / "report.json").is_file() else "signoff sim"
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    commit = done.stdout.strip() if done.returncode == 0 else "unknown commit"
+    return f"{kind} of commit {commit}, {run}"
+
+
+# ---------------------------------------------------------------------------
+# Plots
+# ---------------------------------------------------------------------------
+
+def figure(title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    fig, axes = pyplot.subplots(figsize=FIGURE_SIZE, dpi=DPI)
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    return fig, axes
+
+
+def finish(fig, axes, label, path):
+    import matplotlib.pyplot as pyplot
+
+    axes.tick_params(labelsize=8)
+    if axes.get_legend_handles_labels()[0]:
+        axes.legend(fontsize=8)
+    fig.text(0.01, 0.01, label, fontsize=6, color="#555555", linespacing=1.4)
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    fig.savefig(path, dpi=DPI)
+    pyplot.close(fig)
+
+
+def plot_spe(tables, netlist, label, path):
+    fig, axes = figure(f"SPE pulse, Vctrl = 1.8 V, code 32 ({netlist})")
+    for corner, data in tables.items():
+        time = [1e9 * t for t in data["time"]]
+        inside = [index for index, t in enumerate(time) if SPE_WINDOW_NS[0] <= t <= SPE_WINDOW_NS[1]]
+        axes.plot([time[i] for i in inside], [1e3 * data["vdiff"][i] for i in inside],
+                  color=COLOURS.get(corner), linewidth=1, label=corner)
+    axes.set_xlabel("time (ns)", fontsize=9)
+    axes.set_ylabel("outp - outn (mV)", fontsize=9)
+    finish(fig, axes, label, path)
+
+
+def plot_cascade(tables, netlist, label, path):
+    fig, axes = figure(f"Cascade and followers, Vctrl = 1.8 V ({netlist})")
+    for corner, data in tables.items():
+        if min(data["gain"]) <= 0:
+            raise MeasurementError(f"cascade at {corner}: gain is not positive")
+        axes.semilogx(data["frequency"], [20 * math.log10(g) for g in data["gain"]],
+                      color=COLOURS.get(corner), linewidth=1, label=corner)
+    axes.set_xlabel("frequency (Hz)", fontsize=9)
+    axes.set_ylabel("gain (dB)", fontsize=9)
+    finish(fig, axes, label, path)
+
+
+def plot_gain(tables, netlist, label, path):
+    fig, axes = figure(f"Gain at 10 MHz against Vctrl ({netlist})")
+    for corner, data in tables.items():
+        axes.plot(data["vctrl_v"], data["gain_db"], marker=".", markersize=4,
+                  color=COLOURS.get(corner), linewidth=1, label=corner)
+    axes.set_xlabel("Vctrl (V)", fontsize=9)
+    axes.set_ylabel("gain (dB)", fontsize=9)
+    finish(fig, axes, label, path)
+
+
+def plot_offset(offsets, trim_max, netlist, label, path):
+    fig, axes = figure(f"Output offset over mismatch samples, Vctrl = 1.8 V ({netlist})")
+    for position, (corner, samples) in enumerate(offsets.items()):
+        spread = [position + 0.25 * (index / max(len(samples) - 1, 1) - 0.5) for index in range(len(samples))]
+        axes.plot(spread, [untrimmed for _, untrimmed, _ in samples], "o", markersize=4,
+                  color="#888888", label="untrimmed" if position == 0 else None)
+        axes.plot(spread, [trimmed for _, _, trimmed in samples], "x", markersize=5,
+                  color=COLOURS.get(corner), label="trimmed (magnitude)" if position == 0 else None)
+    for bound in (trim_max, -trim_max):
+        axes.axhline(bound, color="#aa0000", linewidth=0.8, linestyle="--")
+    axes.set_xticks(range(len(offsets)), list(offsets), fontsize=8)
+    axes.set_xlim(-0.5, len(offsets) - 0.5)
+    axes.set_ylabel("outp - outn (mV)", fontsize=9)
+    count = sum(len(samples) for samples in offsets.values())
+    axes.text(0.99, 0.02, f"{count} samples, trim_offset limit {trim_max:g} mV dashed",
+              transform=axes.transAxes, ha="right", fontsize=7)
+    finish(fig, axes, label, path)
+
+
+def plot_psrr(tables, psrr_max, netlist, label, path):
+    fig, axes = figure(f"Supply to differential output, code 32 ({netlist})")
+    for corner, data in tables.items():
+        if min(data["gain"]) <= 0:
+            raise MeasurementError(f"psrr at {corner}: gain is not positive")
+        axes.loglog(data["frequency"], data["gain"], color=COLOURS.get(corner), linewidth=1, label=corner)
+    axes.axhline(psrr_max, color="#aa0000", linewidth=0.8, linestyle="--")
+    axes.text(0.01, psrr_max * 1.15, f"limit {psrr_max:g}, unmet", transform=axes.get_yaxis_transform(),
+              fontsize=7, color="#aa0000")
+    axes.set_xlabel("frequency (Hz)", fontsize=9)
+    axes.set_ylabel("|outp - outn| / |vdd| (V/V)", fontsize=9)
+    finish(fig, axes, label, path)
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="plots.py", description="Datasheet plots from one signoff run or sim folder.")
+    parser.add_argument("run", help="the folder that signoff run or signoff sim wrote (holds spec/values.csv)")
+    parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNGs")
+    parser.add_argument("--label", help="names the run in every plot; by default the command and the commit checked out now")
+    parser.add_argument("--config", default=str(ROOT / "signoff" / "ennlux.toml"), help="configuration that holds the limits")
+    args = parser.parse_args(argv)
+
+    run = Path(args.run)
+    out = Path(args.out)
+    values = read_values(spec_folder(run) / "values.csv")
+    netlist, cells = netlist_words(run)
+    label = f"Run: {args.label or describe(args.run)}\nNetlists: {cells}"
+
+    # read everything first, so that a missing file writes no plot
+    spe = corner_tables(run, "spe", "spe.txt", ["time", "vdiff"])
+    cascade = corner_tables(run, "cascade", "cascade.txt", ["frequency", "gain"])
+    gain = corner_tables(run, "gain", "gain.txt", ["vctrl_v", "gain_db"])
+    psrr = corner_tables(run, "psrr", "psrr.txt", ["frequency", "gain"])
+    offsets = sample_offsets(values)
+    trim_max = limit(args.config, "trim_offset", "max")
+    psrr_max = limit(args.config, "psrr", "max")
+
+    out.mkdir(parents=True, exist_ok=True)
+    plot_spe(spe, netlist, label, out / "spe.png")
+    plot_cascade(cascade, netlist, label, out / "cascade.png")
+    plot_gain(gain, netlist, label, out / "gain.png")
+    plot_offset(offsets, trim_max, netlist, label, out / "offset.png")
+    plot_psrr(psrr, psrr_max, netlist, label, out / "psrr.png")
+    for name in ("spe", "cascade", "gain", "offset", "psrr"):
+        print(f"{out / (name + '.png')}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except MeasurementError as error:
+        print(f"plots failed: {error}", file=sys.stderr)
+        sys.exit(1)
