@@ -39,10 +39,12 @@ def spec_folder(run):
 
 
 def parse_where(where):
-    """(corner, sample, conditions) from a values.csv place such as 'tt sample 3'."""
-    words = where.split()
+    """(corner, sample, conditions) from a values.csv place such as
+    'tt sample 3' or 'tt, sigma of 12 samples'."""
+    place, comma, statistic = where.partition(",")
+    words = place.split()
     if not words:
-        raise MeasurementError("empty place in values.csv")
+        raise MeasurementError(f"place '{where}' names no corner")
     sample = None
     if len(words) >= 3 and words[-2] == "sample":
         try:
@@ -50,7 +52,8 @@ def parse_where(where):
         except ValueError:
             raise MeasurementError(f"place '{where}': sample '{words[-1]}' is not a whole number") from None
         words = words[:-2]
-    return words[0], sample, tuple(words[1:])
+    conditions = tuple(words[1:]) + ((statistic.strip(),) if comma else ())
+    return words[0], sample, conditions
 
 
 def read_values(path):
@@ -97,33 +100,52 @@ def corner_tables(run, bench, filename, columns, corners=CORNERS):
     return {corner: read_wrdata(point_folder(run, bench, corner) / filename, columns) for corner in corners}
 
 
-def sample_offsets(values, corners=CORNERS):
+def read_printed(path):
+    """{name: value} from the 'name = number' lines that a bench printed."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    printed = {}
+    for line in path.read_text().splitlines():
+        name, equals, text = line.partition("=")
+        if not equals or not name.strip() or " " in name.strip():
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path}: '{line}' does not end in a number") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}: {name.strip()} is {text.strip()}")
+        printed[name.strip()] = value
+    return printed
+
+
+def sample_offsets(run, values, corners=CORNERS):
     """{corner: [(sample, untrimmed mV, trimmed mV)]}, sorted by sample.
 
-    untrimmed_offset carries its sign and trim_offset is a magnitude, as the
-    trim bench prints them. Every sample must have both."""
-    found = {corner: {} for corner in corners}
+    values.csv holds the trimmed offset of each sample (a magnitude) but only
+    the sigma of the untrimmed one, so the signed untrimmed offset is read
+    from what the trim bench printed in that sample's folder."""
+    trimmed = {corner: {} for corner in corners}
     for entry in values:
-        if entry["row"] not in ("untrimmed_offset", "trim_offset") or entry["conditions"]:
-            continue
-        if entry["corner"] not in found:
+        if entry["row"] != "trim_offset" or entry["conditions"] or entry["corner"] not in trimmed:
             continue
         if entry["sample"] is None:
-            raise MeasurementError(f"{entry['row']} at {entry['corner']} has no mismatch sample")
-        pair = found[entry["corner"]].setdefault(entry["sample"], {})
-        if entry["row"] in pair:
-            raise MeasurementError(f"{entry['row']} is given twice for {entry['corner']} sample {entry['sample']}")
-        pair[entry["row"]] = entry["value"]
+            raise MeasurementError(f"trim_offset at {entry['corner']} has no mismatch sample")
+        if entry["sample"] in trimmed[entry["corner"]]:
+            raise MeasurementError(f"trim_offset is given twice for {entry['corner']} sample {entry['sample']}")
+        trimmed[entry["corner"]][entry["sample"]] = entry["value"]
 
     offsets = {}
-    for corner, samples in found.items():
+    for corner, samples in trimmed.items():
         if not samples:
-            raise MeasurementError(f"no trim samples at {corner}")
-        for sample, pair in samples.items():
-            if len(pair) != 2:
-                raise MeasurementError(f"{corner} sample {sample} lacks {({'untrimmed_offset', 'trim_offset'} - set(pair)).pop()}")
-        offsets[corner] = [(sample, samples[sample]["untrimmed_offset"], samples[sample]["trim_offset"])
-                           for sample in sorted(samples)]
+            raise MeasurementError(f"no trim_offset samples at {corner}")
+        offsets[corner] = []
+        for sample in sorted(samples):
+            printed = read_printed(point_folder(run, "trim", corner, sample) / "command.log")
+            if "untrimmed_mv" not in printed:
+                raise MeasurementError(f"trim at {corner} sample {sample} printed no untrimmed_mv")
+            offsets[corner].append((sample, printed["untrimmed_mv"], samples[sample]))
     return offsets
 
 
@@ -245,20 +267,25 @@ def plot_gain(tables, netlist, label, path):
 
 def plot_offset(offsets, trim_max, netlist, label, path):
     fig, axes = figure(f"Output offset over mismatch samples, Vctrl = 1.8 V ({netlist})")
-    for position, (corner, samples) in enumerate(offsets.items()):
+    for position, samples in enumerate(offsets.values()):
         spread = [position + 0.25 * (index / max(len(samples) - 1, 1) - 0.5) for index in range(len(samples))]
         axes.plot(spread, [untrimmed for _, untrimmed, _ in samples], "o", markersize=4,
                   color="#888888", label="untrimmed" if position == 0 else None)
         axes.plot(spread, [trimmed for _, _, trimmed in samples], "x", markersize=5,
-                  color=COLOURS.get(corner), label="trimmed (magnitude)" if position == 0 else None)
+                  color="#1f77b4", label="trimmed (magnitude)" if position == 0 else None)
     for bound in (trim_max, -trim_max):
         axes.axhline(bound, color="#aa0000", linewidth=0.8, linestyle="--")
     axes.set_xticks(range(len(offsets)), list(offsets), fontsize=8)
     axes.set_xlim(-0.5, len(offsets) - 0.5)
     axes.set_ylabel("outp - outn (mV)", fontsize=9)
+
+    # headroom above the points for the legend and the note
+    every = [value for samples in offsets.values() for _, *pair in samples for value in pair] + [trim_max, -trim_max]
+    span = max(every) - min(every)
+    axes.set_ylim(min(every) - 0.05 * span, max(every) + 0.3 * span)
     count = sum(len(samples) for samples in offsets.values())
-    axes.text(0.99, 0.02, f"{count} samples, trim_offset limit {trim_max:g} mV dashed",
-              transform=axes.transAxes, ha="right", fontsize=7)
+    axes.text(0.01, 0.98, f"{count} samples, trim_offset limit {trim_max:g} mV dashed",
+              transform=axes.transAxes, va="top", fontsize=7)
     finish(fig, axes, label, path)
 
 
@@ -299,7 +326,7 @@ def main(argv):
     cascade = corner_tables(run, "cascade", "cascade.txt", ["frequency", "gain"])
     gain = corner_tables(run, "gain", "gain.txt", ["vctrl_v", "gain_db"])
     psrr = corner_tables(run, "psrr", "psrr.txt", ["frequency", "gain"])
-    offsets = sample_offsets(values)
+    offsets = sample_offsets(run, values)
     trim_max = limit(args.config, "trim_offset", "max")
     psrr_max = limit(args.config, "psrr", "max")
 

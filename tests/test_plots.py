@@ -24,14 +24,25 @@ def write_table(path, header, rows):
 
 
 def trim_rows(corners=plots.CORNERS):
-    """Two samples a corner; sample 2 first, so the reader must sort."""
+    """Two samples a corner, sample 2 first so that the reader must sort,
+    and the untrimmed sigma as signoff writes it."""
     lines = []
     for index, corner in enumerate(corners):
-        lines.append(f"untrimmed_offset,{corner} sample 2,{-10.0 - index},mV,schematic\n")
         lines.append(f"trim_offset,{corner} sample 2,{2.0 + index},mV,schematic\n")
-        lines.append(f"untrimmed_offset,{corner} sample 1,{30.0 + index},mV,schematic\n")
         lines.append(f"trim_offset,{corner} sample 1,{1.0 + index},mV,schematic\n")
+        lines.append(f'untrimmed_offset,"{corner}, sigma of 2 samples",28.3,mV,schematic\n')
     return lines
+
+
+def trim_logs(run, corners=plots.CORNERS):
+    """What the trim bench printed: untrimmed 30 + index mV in sample 1 and
+    -10 - index mV in sample 2."""
+    for index, corner in enumerate(corners):
+        for sample, untrimmed in ((1, 30.0 + index), (2, -10.0 - index)):
+            folder = run / "spec" / "trim" / f"{corner}_sample_{sample}"
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(
+                f"searched_code = 33\noffset_mv = 1.5\nuntrimmed_mv = {untrimmed}\nsettle_clocks = 50\n")
 
 
 def fake_run(folder, skip=None):
@@ -39,6 +50,7 @@ def fake_run(folder, skip=None):
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "values.csv").write_text(
         HEADER + "spe_peak,tt,204.6,mV,schematic\n" + "".join(trim_rows()))
+    trim_logs(folder)
     (folder / "netlists").mkdir()
     (folder / "netlists" / "ennlux_core.spice").write_text("* ennlux_core, extracted by Magic\n")
     (folder / "netlists" / "ennlux_rcg.schematic.spice").write_text("* ennlux_rcg\n")
@@ -94,26 +106,42 @@ def test_values_garbled_fails(tmp_path, text):
 
 # trim samples
 
+def test_statistic_place_is_a_condition():
+    assert plots.parse_where("ss_cold, sigma of 12 samples") == ("ss_cold", None, ("sigma of 12 samples",))
+    assert plots.parse_where("ff_hot sample 12") == ("ff_hot", 12, ())
+
+
 def test_offsets_sorted_by_sample_with_sign(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text(HEADER + "".join(trim_rows()))
-    offsets = plots.sample_offsets(plots.read_values(path))
+    run = fake_run(tmp_path / "run")
+    offsets = plots.sample_offsets(run, plots.read_values(run / "spec" / "values.csv"))
     assert list(offsets) == list(plots.CORNERS)
     assert offsets["tt"] == [(1, 30.0, 1.0), (2, -10.0, 2.0)]
     assert offsets["ff_hot"] == [(1, 33.0, 4.0), (2, -13.0, 5.0)]
 
 
 @pytest.mark.parametrize("lines", [
-    trim_rows()[1:],
     trim_rows(("tt", "ss_cold", "ss_hot")),
     trim_rows() + ["trim_offset,tt sample 1,1.5,mV,schematic\n"],
     trim_rows() + ["trim_offset,tt,1.5,mV,schematic\n"],
+    trim_rows() + ["trim_offset,tt sample 3,1.5,mV,schematic\n"],
 ])
 def test_offsets_incomplete_fails(tmp_path, lines):
-    path = tmp_path / "values.csv"
-    path.write_text(HEADER + "".join(lines))
+    run = fake_run(tmp_path / "run")
+    (run / "spec" / "values.csv").write_text(HEADER + "".join(lines))
     with pytest.raises(MeasurementError):
-        plots.sample_offsets(plots.read_values(path))
+        plots.sample_offsets(run, plots.read_values(run / "spec" / "values.csv"))
+
+
+@pytest.mark.parametrize("log", [None, "searched_code = 33\n", "untrimmed_mv = lots\n", "untrimmed_mv = nan\n"])
+def test_offsets_with_bad_trim_log_fail(tmp_path, log):
+    run = fake_run(tmp_path / "run")
+    path = run / "spec" / "trim" / "ss_hot_sample_2" / "command.log"
+    if log is None:
+        path.unlink()
+    else:
+        path.write_text(log)
+    with pytest.raises(MeasurementError):
+        plots.sample_offsets(run, plots.read_values(run / "spec" / "values.csv"))
 
 
 # run folders
