@@ -14,7 +14,11 @@ DAC      := cells/ennlux_dac.spice
 CORE_GDS := build/gds/ennlux_core.gds
 MODEL    := build/model/ennlux_channel.osdi
 
-.PHONY: setup all rtl dac gds model layout-png test channel crossings records-trains records-gain signoff check clean
+# run folder and its label for the datasheet plots
+RUN       ?= build/signoff/ennlux
+RUN_LABEL ?=
+
+.PHONY: setup all rtl dac gds model layout-png plots test channel crossings records-trains records-gain signoff check clean
 
 all: rtl dac gds model
 
@@ -48,6 +52,11 @@ gds: setup
 
 layout-png: gds
 	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/layout.png
+
+# The default label names the commit checked out now, so give RUN_LABEL
+# whenever the run was made at another commit.
+plots: setup
+	$(PYTHON) doc/plots.py $(RUN) --out doc $(if $(RUN_LABEL),--label "$(RUN_LABEL)")
 
 test: setup
 	$(PYTHON) -m pytest -q tests
