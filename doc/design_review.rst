@@ -34,8 +34,8 @@ The findings and their state are listed in the table below.
      - high
      - The triode (W = 20 um, L = 0.15 um) is fully on at 1.8 V at ff_hot
        and off at 0.8 V, and the span is set by rpar.
-     - gain bench, every corner (gain_span, gain_monotonic); spe operating
-       point prints the triode's Vgs
+     - gain bench, every corner (gain_span, gain_monotonic); cascade
+       operating point prints the triode's Vgs
      - Span 30.7 dB (ff_hot) to 39.3 dB. The gain is flat within 0.01 dB
        below about 1.0 V, where the triode is off by design, so the smallest
        step is a few microdecibels and positive.

@@ -34,6 +34,13 @@ wrote, run by hand with ngspice.
    device models, not the solver. It is not mended and is listed in the
    pending list. At the four locked corners the smallest step is positive.
 
+1.4 Gain step of -1.4e-5 dB in a mismatch sample at ff_hot
+   In mismatch sample 1 at ff_hot (gain bench under signoff sim with two
+   samples) the gain at Vctrl = 0.90 V stood 1.4e-5 dB below that at
+   0.85 V, with the triode off. It is the same kind of step as 1.3 and is
+   not mended. The gain_monotonic row is judged on nominal devices, so CI
+   does not run this case.
+
 2. Followers
 ------------
 
@@ -107,7 +114,9 @@ wrote, run by hand with ngspice.
       current the SPE peak to noise ratio fell to 15.7.
    c. Loads of 0.22 V overdrive at L = 1 um in 32 fingers, common gate
       240/2 LVT, 20 pF from pb to vdd, signal amplifier at 2.6 mA: 5.09 V/V
-      at tt and 14.0 V/V at ss_cold (committed).
+      at tt and 14.0 V/V at ss_cold (committed, schematic core). The CI
+      runs, with the extracted core and the comparator's LVT pair, gave
+      4.1 and 10.7 V/V.
 
    The remaining supply gain is the loads' ripple current (their output
    conductance, about 130 uS, and their drain junctions) over the
