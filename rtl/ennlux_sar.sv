@@ -32,8 +32,15 @@ module ennlux_sar (
   // ---------------------------------------------------------------------------
   // Reset synchroniser
   // ---------------------------------------------------------------------------
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) sync <= 2'b00;
+  // A reset held low from time zero makes no falling edge, and a simulator
+  // that sets its inputs before time zero would leave every register
+  // unknown until the first clock. always_comb runs once at time zero, after
+  // the registers wait on their clear, so the clear takes effect at once.
+  logic clear_n;
+  always_comb clear_n = rst_n;
+
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) sync <= 2'b00;
     else        sync <= {sync[0], 1'b1};
 
   wire run_n = sync[1];
