@@ -14,7 +14,7 @@ DAC      := cells/ennlux_dac.spice
 CORE_GDS := build/gds/ennlux_core.gds
 MODEL    := build/model/ennlux_channel.osdi
 
-.PHONY: setup all rtl dac gds model layout-png test channel crossings signoff check clean
+.PHONY: setup all rtl dac gds model layout-png test channel crossings records-spread signoff check clean
 
 all: rtl dac gds model
 
@@ -59,6 +59,12 @@ channel: setup rtl
 # range crossings, outside CI; writes doc/crossings.rst
 crossings: all
 	$(PYTHON) crossings/run.py
+
+# searched code over 1,000 offset draws at ss_cold, outside CI; writes its
+# section of doc/records.rst
+SPREAD_PROCESSES ?= 6
+records-spread: all
+	$(PYTHON) benches/logic_spread.py --processes $(SPREAD_PROCESSES)
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -85,10 +85,11 @@ class Case:
     stop: float = SEARCH_STOP
     load: bool = False
     reset: tuple = ()
+    card: dict = field(default_factory=lambda: TYPICAL)
 
     @property
     def parameters(self):
-        return dict(TYPICAL, voff=self.voff, vcomp_off=self.vcomp_off)
+        return dict(self.card, voff=self.voff, vcomp_off=self.vcomp_off)
 
 
 def dark_onsets(bit, comparisons):
