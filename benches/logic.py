@@ -59,8 +59,9 @@ RELEASE      = 0.21e-6
 FIRST_TRIAL  = 0.84e-6
 SEARCH_STOP  = 2.30e-6
 
-# A dark pulse peaks at the comparator's filtered input this long after its
-# onset in the model, so it is started this far ahead of a comparison.
+# In the model a dark pulse peaks near 80 mV at the comparator's filtered
+# input about 12 ns after its onset, so it is started 10 ns ahead of a
+# comparison.
 DARK_LEAD    = 10e-9
 
 # reset during the fourth bit's trial

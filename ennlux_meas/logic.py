@@ -84,6 +84,20 @@ def searched_code(parameters):
     return code
 
 
+def closest_trial(parameters):
+    """Smallest distance in volts of a trial's output, done low, from the trip
+    point along the noiseless search's path."""
+    trip = _parameters(parameters)["vcomp_off"]
+    code, closest = 0, math.inf
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        output = static_output(parameters, trial, done=False)
+        closest = min(closest, abs(output - trip))
+        if output > trip:
+            code = trial
+    return closest
+
+
 def best_code(parameters):
     """Code whose output with done high is nearest the trip point; the lower
     code on a tie."""

@@ -64,6 +64,12 @@ def test_trip_point_moves_the_code():
     assert logic.searched_code(ideal(voff=5.2e-3, vcomp_off=-2e-3)) == 39
 
 
+def test_closest_trial_known_answer():
+    # trials 32, 48, 40, 36, 38, 37 give 5.7, -10.3, -2.3, 1.7, -0.3, 0.7 mV
+    assert logic.closest_trial(ideal(voff=5.2e-3)) == pytest.approx(0.3e-3, rel=1e-6)
+    assert logic.closest_trial(ideal(voff=5.2e-3, vcomp_off=1.6e-3)) == pytest.approx(0.1e-3, rel=1e-5)
+
+
 def test_best_code_takes_the_lower_on_a_tie():
     assert logic.best_code(ideal(voff=5.5e-3)) == 37
 
