@@ -14,7 +14,7 @@ DAC      := cells/ennlux_dac.spice
 CORE_GDS := build/gds/ennlux_core.gds
 MODEL    := build/model/ennlux_channel.osdi
 
-.PHONY: setup all rtl dac gds model layout-png test channel crossings records-spread signoff check clean
+.PHONY: setup all rtl dac gds model layout-png test channel crossings records-spread records-trains records-gain signoff check clean
 
 all: rtl dac gds model
 
@@ -65,6 +65,13 @@ crossings: all
 SPREAD_PROCESSES ?= 6
 records-spread: all
 	$(PYTHON) benches/logic_spread.py --processes $(SPREAD_PROCESSES)
+
+# model records, outside CI; each rewrites its section of doc/records.rst
+records-trains: all
+	$(PYTHON) model/records.py trains
+
+records-gain: all
+	$(PYTHON) model/records.py gain
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

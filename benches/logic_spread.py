@@ -35,7 +35,9 @@ PROCESSES    = 6
 MODEL_RUN    = ROOT / "build" / "records" / "spread_model"
 WORK         = ROOT / "build" / "records" / "spread"
 RECORDS      = ROOT / "doc" / "records.rst"
-HEADING      = "Searched code spread"
+HEADING      = "Searched code over offset draws"
+BEGIN        = ".. begin search\n"
+END          = ".. end search\n"
 FAILURES     = ("error", "aborted", "timestep too small", "singular matrix")
 CARD_LINE    = re.compile(r"^\+\s*(\w+)\s*=\s*(\S+)\s*$")
 
@@ -135,7 +137,7 @@ def section(rows, fitted, commit, command, minutes, processes):
 
     lines = [
         HEADING,
-        "=" * len(HEADING),
+        "-" * len(HEADING),
         "",
         f"The search logic (the SystemVerilog RTL in Icarus, through d_cosim) was run around "
         f"the Verilog-A model of the channel once for each of {len(rows)} seeded draws of the "
@@ -225,16 +227,18 @@ def section(rows, fitted, commit, command, minutes, processes):
 
 
 def write_section(lines):
-    text = RECORDS.read_text() if RECORDS.is_file() else ""
-    underline = "=" * len(HEADING)
-    pattern = re.compile(rf"^{re.escape(HEADING)}\n{underline}\n.*?(?=^\S[^\n]*\n=+\n|\Z)", re.S | re.M)
+    """Replace the search section of the records, between its comments, or
+    add one at the end."""
     wrapped = []
     for line in lines:
-        plain = line and not line.startswith((" ", ".", "=")) and line != HEADING
+        plain = line and not line.startswith((" ", ".", "-")) and line != HEADING
         wrapped.append(textwrap.fill(line, 78) if plain else line)
-    block = "\n".join(wrapped) + "\n"
-    if pattern.search(text):
-        text = pattern.sub(lambda _: block, text, count=1)
+    block = BEGIN + "\n" + "\n".join(wrapped) + "\n" + END
+    text = RECORDS.read_text() if RECORDS.is_file() else ""
+    if BEGIN in text and END in text:
+        head, rest = text.split(BEGIN, 1)
+        _, tail = rest.split(END, 1)
+        text = head + block + tail
     else:
         text = (text.rstrip("\n") + "\n\n" if text else "") + block
     RECORDS.write_text(text)
