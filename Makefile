@@ -18,7 +18,7 @@ MODEL    := build/model/ennlux_channel.osdi
 RUN       ?= build/signoff/ennlux
 RUN_LABEL ?=
 
-.PHONY: setup all rtl dac gds model layout-png plots test channel crossings records-trains records-gain signoff check clean
+.PHONY: setup all rtl dac gds model layout-png plots test channel crossings records-spread records-trains records-gain signoff check clean
 
 all: rtl dac gds model
 
@@ -68,6 +68,12 @@ channel: setup rtl
 # range crossings, outside CI; writes doc/crossings.rst
 crossings: all
 	$(PYTHON) crossings/run.py
+
+# searched code over 1,000 offset draws at ss_cold, outside CI; writes its
+# section of doc/records.rst
+SPREAD_PROCESSES ?= 6
+records-spread: all
+	$(PYTHON) benches/logic_spread.py --processes $(SPREAD_PROCESSES)
 
 # model records, outside CI; each rewrites its section of doc/records.rst
 records-trains: all
