@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ennlux_meas.io import MeasurementError, read_wrdata  # noqa: E402
+from ennlux_meas.io import MeasurementError, finite, read_wrdata  # noqa: E402
 
 CORNERS       = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLOURS       = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ss_hot": "#d62728", "ff_hot": "#ff7f0e"}
@@ -73,12 +73,7 @@ def read_values(path):
         if len(fields) != len(VALUES_HEADER):
             raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
         row, where, text, unit, netlist = fields
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: value '{text}' is not a number") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}:{number}: value of {row} is {text}")
+        value = finite(text, f"{path}:{number}: value of {row}")
         corner, sample, conditions = parse_where(where)
         values.append({"row": row, "corner": corner, "sample": sample, "conditions": conditions,
                        "value": value, "unit": unit, "netlist": netlist})

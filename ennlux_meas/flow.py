@@ -2,11 +2,10 @@
 # flow.py : route violations and slack from the logic's flow
 # ---------------------------------------------------------------------------
 import json
-import math
 import re
 from pathlib import Path
 
-from ennlux_meas.io import MeasurementError
+from ennlux_meas.io import MeasurementError, finite
 
 ROUTE_KEY = "detailedroute__route__drc_errors"
 SLACK_PATTERN = re.compile(r"^(setup|hold)_slack_ns = (\S+)\s*$", re.MULTILINE)
@@ -34,13 +33,7 @@ def slacks(text):
     for kind, field in SLACK_PATTERN.findall(text):
         if kind in found:
             raise MeasurementError(f"{kind} slack printed twice")
-        try:
-            value = float(field)
-        except ValueError:
-            raise MeasurementError(f"{kind} slack '{field}' is not a number") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{kind} slack is {field}")
-        found[kind] = value
+        found[kind] = finite(field, f"{kind} slack")
     missing = {"setup", "hold"} - found.keys()
     if missing:
         raise MeasurementError(f"no {' or '.join(sorted(missing))} slack in the timing log")

@@ -9,6 +9,17 @@ class MeasurementError(Exception):
     """Raised when bench output is missing, garbled or does not give a figure."""
 
 
+def finite(text, what):
+    """text as a finite float; what names it in the error."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{what} '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{what} is {text}")
+    return value
+
+
 def read_wrdata(path, names):
     """Return {name: list of floats} from a table written with
     `set wr_singlescale` and `set wr_vecnames`. Every name must be present."""
@@ -29,13 +40,7 @@ def read_wrdata(path, names):
         if len(row) != len(header):
             raise MeasurementError(f"{path}:{number}: {len(row)} fields, header has {len(header)}")
         for name, field in zip(header, row):
-            try:
-                value = float(field)
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: '{field}' is not a number") from None
-            if not math.isfinite(value):
-                raise MeasurementError(f"{path}:{number}: {name} is {field}")
-            columns[name].append(value)
+            columns[name].append(finite(field, f"{path}:{number}: {name}"))
     return {name: columns[name] for name in names}
 
 
