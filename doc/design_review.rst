@@ -55,10 +55,11 @@ The findings and their state are listed in the table below.
      - high
      - A bit is kept only when three comparisons 60 ns apart all read high.
      - channel bench with dark pulses on the MSB's and the LSB's last
-       comparison (dark_search, function); logic bench cases are still to
-       come
-     - Met at every corner. A hand-run logic that keeps a bit on one
-       comparison failed dark_search by 8 LSB at tt.
+       comparison (dark_search, function); logic bench with a dark pulse on
+       one comparison of a bit and on all three of the MSB's (logic_bench)
+     - Met at every corner, and no logic bench check failed. The planted
+       fault logic_last_comparison, which keeps a bit on its last
+       comparison alone, fails logic_bench.
    * - R4
      - A PMOS-input StrongARM resets low, which would set both sides of a
        NAND latch.
@@ -195,3 +196,16 @@ The findings and their state are listed in the table below.
      - The coupling is removed by D1's repair. No clamp was needed.
      - recovery bench, every corner (project row recovery, at most 5 mV)
      - 0.20 to 1.38 mV.
+
+2. Case judged not a fault
+--------------------------
+
+The review of the first channel judged reset without a clock harmless,
+because the synchroniser's asynchronous clear would set the code to 32 at
+once. The Icarus reset test showed otherwise. Icarus and ngspice's d_cosim
+set the inputs before any process waits, so rst_n held low from time zero
+makes no falling edge, and every output stayed unknown until the first
+clock edge (8,088 unknown output bits in the test). The clear now comes
+through an always_comb copy of rst_n, which runs once at time zero, so the
+code is 32 and comp_en and done are low from the start. The logic bench's
+reset test (logic_reset) counts no unknown output.

@@ -291,3 +291,41 @@ wrote, run by hand with ngspice.
    and LVS found W = 1 um in the layout. It is drawn apart, below the array,
    and its old slot holds a unit whose gate sits on the row's vbn bar, which
    the schematic carries as a dummy.
+
+7. Model
+--------
+
+7.1 Model peak 10.6 % above the transistors at tt
+   The first model, with the buffer as rin in parallel with a series R and
+   L and with cin, and a one-pole buffer roll-off, gave 226.3 mV against
+   the transistors' 204.6 mV in the model bench at tt. A second-order
+   roll-off alone made it 13.2 %. The cascade compresses the SPE pulse by
+   about 9 %, since the transistor pulse at a tenth of the charge, scaled
+   back up, gave 225 mV, and the model was linear. A tanh compression was
+   added, with vsat fitted from a DC sweep of stage 1's input from 0 to
+   48 mV, and the trim weights are read through it. The error is then
+   3.3 % at tt and at most 5.0 % over the corners.
+
+7.2 Train record stopped on a breakpoint in the past
+   The first 0.5 Mcps train aborted in ngspice, because two Poisson onsets
+   closer than one avalanche triangle (310 ps) made the PWL's times run
+   backwards. Overlapping triangles are now summed at every corner of the
+   PWL, and every rate runs.
+
+8. Logic
+--------
+
+8.1 Every output unknown until the first clock
+   The Icarus reset test, with rst_n low from time zero and the clock
+   stopped, counted every output bit unknown at every sample until the
+   first clock edge (8,088 unknown bits), and at that edge done glitched
+   from unknown to 1 and back to 0 in zero time. The inputs are set before
+   the processes at time zero wait, so the asynchronous clear saw no
+   falling edge. The clear now comes through an always_comb copy of rst_n,
+   which runs at time zero, and no output is unknown.
+
+8.2 Reset test sampling at time zero
+   A first draft of the reset test sampled exactly at time zero, where it
+   raced the design's own first evaluation and counted 8 unknown bits. The
+   sampling grid is offset by half a step, and the samples at every clock
+   edge are kept.
