@@ -1,4 +1,5 @@
-.. Sections between the begin and end comments are written by model/records.py.
+.. Sections between the begin and end comments are generated: trains and gain by
+.. model/records.py, search by benches/logic_spread.py.
 
 Model records
 =============

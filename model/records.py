@@ -232,7 +232,8 @@ def gain_section(results):
 # ---------------------------------------------------------------------------
 SECTIONS = ["trains", "gain", "search"]
 
-HEAD = """.. Sections between the begin and end comments are written by model/records.py.
+HEAD = """.. Sections between the begin and end comments are generated: trains and gain by
+.. model/records.py, search by benches/logic_spread.py.
 
 Model records
 =============
@@ -245,7 +246,7 @@ corner that each section names. They are records, not gates.
 SEARCH = """Searched code over offset draws
 -------------------------------
 
-This record is built with the search logic and is not written yet.
+make records-spread writes this record.
 """
 
 
