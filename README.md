@@ -18,96 +18,33 @@ There is no offset-compensation loop, so the baseline does not move with the dar
 
 ## 1 Results
 
-The figures below come from runs of `.ci/run` on fresh clones of commits 2959b2c and 370737b on 2026-12-22, which gave the same figures. Each ran `signoff run` on signoff/core.toml and signoff/ennlux.toml (verdicts SIGNOFF PASS and SIGNOFF OPEN). The corners are those of the locked limits: tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C, high resistors), ss_hot (1.71 V, 85 C, high resistors) and ff_hot (1.89 V, 85 C, low resistors). The trim rows hold 12 fixed-seed mismatch samples at each corner. In every bench the core (three stages and the trim DAC) is the netlist extracted from its layout with capacitance only. The buffer, bias, followers, comparator and the kit cells are schematics with estimated wire loads, which is why signoff reports each row as met on the schematic. The search in the trim bench runs with seeded noise sized from `.noise` at the same corner and sample, so its noise figures are estimates.
+The datasheet in doc/ gives the ports, the sequence, the performance over corners and mismatch with its plots, supply rejection and large events, the layout, the model, the logic and the limits of the design. The summary below comes from `.ci/run` on a fresh clone of commit 38e9936 on 2026-12-22 (1502 s on 8 cores), which ran `signoff run` on signoff/core.toml (SIGNOFF PASS) and signoff/ennlux.toml (SIGNOFF OPEN, psrr only). The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C, high resistors), ss_hot (1.71 V, 85 C, high resistors) and ff_hot (1.89 V, 85 C, low resistors), and the trim rows hold 12 fixed-seed mismatch samples at each. In every bench the core is the netlist extracted from its layout. The buffer, bias, followers, comparator and kit cells are schematics with estimated wire loads, which is why signoff reports the rows as met on the schematic.
 
-| Row | Limit | Worst | Range over corners | Bench |
-|---|---|---|---|---|
-| spe_peak | at least 40 mV | 90.4 mV (ff_hot) | 90.4 to 348 mV | spe |
-| cascade_bw | at least 200 MHz | 424 MHz (ss_hot) | 424 to 569 MHz | cascade |
-| gain_span | at least 24 dB | 30.7 dB (ff_hot) | 30.7 to 39.3 dB | gain |
-| gain_monotonic | at least 0 dB | 6e-6 dB (tt) | see note 1 | gain |
-| trim_offset | at most 20 mV | 12.0 mV (tt) | 0.02 to 12.0 mV | trim |
-| trim_range (sigma) | at most 0.25 | 0.137 (ss_cold) | 0.093 to 0.137 | trim |
-| untrimmed_offset (sigma, printed) | none | 38.6 mV (ss_cold) | 10.6 to 38.6 mV | trim |
-| search_code | at most 1 LSB | 1 LSB | 0 to 1 LSB | trim |
-| search_clocks | at most 64 | 60 | 50 to 60 | trim |
-| baseline | at most 5 mV | 0.048 mV (ss_cold) | 0.005 to 0.048 mV | baseline |
-| power (tt only) | at most 30 mW | 12.7 mW | | channel |
-| function_typical | at least 40 mV | 202 mV (tt) | | channel |
-| function | at least 40 mV | 89.3 mV (ff_hot) | 89.3 to 342 mV | channel |
-| loop_signal | at least 60 deg | 65.7 deg (ss_hot) | 65.7 to 67.8 deg | loop |
-| loop_dummy | at least 60 deg | 65.4 deg (ff_hot) | 65.4 to 68.4 deg | loop |
-| cascade_bw_stretch | at least 300 MHz | 424 MHz (ss_hot) | | cascade |
-| spe_snr_stretch (estimate from .noise) | at least 10 | 24.0 (ff_hot) | 24.0 to 27.0 | noise |
-| dark_search (project row) | at most 1 LSB | 0 LSB | 0 | channel |
-| recovery (project row) | at most 5 mV | 1.38 mV (ss_cold) | 0.20 to 1.38 mV | recovery |
-| psrr (project row) | at most 0.1 | 10.7 (ss_cold), unmet | 1.59 to 10.7 | psrr |
-| dark_poisson (project stretch row) | at most 1 LSB | 0 LSB | 0 | dark |
-| dark_burst (project stretch row, printed) | at least 1 LSB | 5 LSB (ff_hot) | 5 to 8 LSB | dark |
-| core_bw (core.toml, extracted core alone) | at least 200 MHz | 526 MHz (ss_hot) | 526 to 719 MHz | core |
-| model_peak | at most 10 % | not measured | | model, not written |
-| logic_bench, logic_reset | 0 | not measured | | logic bench, not written |
-| flow_route and four slack rows | 0, at least 0 ns | not measured | | flow, not written |
-
-Note 1: below about 1.0 V at tt (1.3 V at ff_hot) the triode is off, as the design requires, and the gain is flat within 0.01 dB. The steps there are microdecibels and positive, and the gain bench solves its operating points with tight tolerances to keep their sign.
-
-The psrr row is not met. Supply to differential output is 4.1 V/V at tt and 10.7 V/V at ss_cold, near 56 MHz, against 0.1. The repaired buffer gives 65 to 76 times less than the first one (313 V/V at tt, 694 at ss_cold), and three recorded attempts (signoff/attempts) show that the rest is set by the amplifier loads' output conductance and drain junctions, which move the anode 5 to 8 mV/V against the sensor's 307 pF. The row stays in `signoff/pending` with that figure. The dark rows show why the sequence keeps the sensor below breakdown during the search. A seeded 5 Mcps train of six dark pulses left the code unchanged at every corner, and three pulses on the three comparisons of the MSB moved it by 5 to 8 LSB.
-
-The other rows without a number are not met. Their benches (the Verilog-A model, the logic's self-checking bench and reset test, and the OpenROAD flow) have not been written, and they stand in `signoff/pending` with the parts not yet built (the model, the planted model and logic faults and the datasheet). The verdict of signoff/ennlux.toml was SIGNOFF OPEN. The planted faults triode_gate_to_vss (gain_span) and pair_drain_swapped (lvs of the core) were both caught.
-
-The shortest bench of each block was also run at the four crossings of the ranges that the locked corners do not visit (`make crossings`, record in doc/crossings.rst). In a first run at ss, 1.89 V and -20 C with low resistors the comparator's PMOS input pair lost its gate drive with its inputs at 0.77 V, and the search failed by 18 to 25 LSB. The pair is now LVT (design failure 4.8). In the recorded run every row is met at every crossing except psrr, as at the locked corners, and gain_monotonic at ff, 1.89 V and -20 C with high resistors, where one step in the triode's off region is -1.7e-5 dB. That case is listed in `signoff/pending`.
-
-## 2 Ports
-
-The top level `ennlux_channel` (cells/ennlux_channel.spice) has the ports below. The search logic (rtl/ennlux_sar.sv) sits beside it and is joined through clk_logic, comp, comp_en, done and d0 to d5.
-
-| Port | Direction | Range | Description |
+| Row | Limit | Worst | Source |
 |---|---|---|---|
-| vdd, vss | supply | 1.71 to 1.89 V | single supply |
-| in | input | DC 0.51 to 0.61 V | SiPM anode; the cathode goes to the sensor's bias supply |
-| outp, outn | output | common mode 0.56 to 0.83 V | differential pulse, 0.5 pF each |
-| vctrl | input | 0.8 to 1.8 V | gain control, 1.8 V is maximum gain; must be 1.8 V from the release of rst_n until done |
-| ibias | input | 20 uA into the pin | reference current |
-| clk | input | 50 MHz | enters through a kit clock buffer |
-| clk_logic | output | | buffered clock for the search logic |
-| comp_en | input | | from the logic, gates the comparator's clock |
-| d0 to d5 | input | | trim code from the logic, into kit inverters |
-| done | input | | from the logic; low lifts the outputs by 0.72 LSB for the search |
-| comp, compb | output | | comparator decision, held by the NOR latch |
+| spe_peak | at least 40 mV | 90.4 mV (ff_hot) | spe, extracted core |
+| cascade_bw (and stretch) | at least 200 (300) MHz | 424 MHz (ss_hot) | cascade, extracted core |
+| gain_span, gain_monotonic | at least 24 dB, at least 0 dB | 30.7 dB (ff_hot), 6e-6 dB (tt) | gain, extracted core |
+| trim_offset | at most 20 mV | 12.1 mV (tt) | trim, extracted core |
+| trim_range (sigma), untrimmed_offset (sigma) | at most 0.25, printed | 0.136, 38.5 mV (ss_cold) | trim, extracted core |
+| search_code, search_clocks | at most 1 LSB, at most 64 | 1 LSB, 60 clocks | trim, extracted core |
+| baseline | at most 5 mV | 0.048 mV (ss_cold) | baseline, extracted core |
+| power (tt) | at most 30 mW | 12.7 mW | channel, extracted core |
+| function_typical, function | at least 40 mV | 202 mV (tt), 89.3 mV (ff_hot) | channel, extracted core and logic |
+| loop_signal, loop_dummy | at least 60 deg | 65.7 deg, 65.4 deg | loop, extracted core |
+| spe_snr_stretch (estimate from .noise) | at least 10 | 24.0 (ff_hot) | noise, extracted core |
+| model_peak | at most 10 % | 5.0 % (ff_hot) | model against transistors |
+| logic_bench, logic_reset | 0, 0 | 0 of 220 checks, 0 | logic, RTL around the model |
+| flow_route, four slack rows | 0, at least 0 ns | 0, hold 0.142 ns (fast) | flow, stock OpenROAD |
+| core_bw (core.toml) | at least 200 MHz | 526 MHz (ss_hot) | core, extracted core alone |
+| dark_search, recovery, trim_monotonic (project rows) | 1 LSB, 5 mV, at least 0 mV | 0 LSB, 1.38 mV, 3.63 mV | channel, recovery, model |
+| psrr (project row) | at most 0.1 | 10.7 (ss_cold), unmet | psrr, extracted core |
 
-The search logic has the ports below.
+The psrr row is not met. Supply to differential output is 4.1 V/V at tt and 10.7 V/V at ss_cold near 56 MHz, against 0.1. Three recorded attempts (signoff/attempts, design failure 3.6) show that the rest is set by the buffer amplifiers' loads, so the row stays in `signoff/pending` as out of reach with that figure. The other items there are a probe that signoff cannot rename into the drawn core (tool) and a gain step of -1.7e-5 dB at one range crossing, where the triode is off. The planted faults triode_gate_to_vss (gain_span), dac_group_swapped (trim_monotonic), logic_last_comparison (logic_bench) and pair_drain_swapped (lvs of the core) were all caught.
 
-| Port | Direction | Description |
-|---|---|---|
-| clk | input | clk_logic |
-| rst_n | input | low holds the logic; released at least 3 us after vdd is valid |
-| comp | input | comparator decision, high when outp is above outn |
-| load, code_in[5:0] | input | load high takes code_in and skips the search; a stored code must come from a search at Vctrl = 1.8 V |
-| code[5:0] | output | trim code (d0 to d5), 32 in reset |
-| comp_en | output | high for one clock before each comparator firing |
-| done | output | end of search |
+## 2 Use
 
-## 3 Sequence
-
-Vdd ramps in 1 us and rst_n is released 3 us after vdd is valid, so the sensor's 307 pF has charged through the buffer. The sensor's bias is held below breakdown until done rises, so that no dark pulse reaches the search, and Vctrl is 1.8 V. The logic waits 32 clocks, then searches MSB first, 10 clocks a bit. The trial code is applied, the comparator fires 3, 6 and 9 clocks later, and each decision is sampled on the next edge. The bit is kept only when all three read high. The comparator's inputs are filtered with a time constant of about 15 ns, which holds the channel's noise at the decision to 0.1 to 0.3 LSB rms (estimate from `.noise`). The search ends 60 clocks after its first trial code, done rises and comp_en stays low.
-
-While done is low, one extra DAC source of 1.3 um (about 1.44 units) is steered into the first stage's negative load, and after done it is steered to vdd. It lifts the outputs by 0.72 LSB during the search. Half an LSB turns the SAR's truncation into rounding to the nearest code. The other 0.22 LSB offsets the three-comparison rule, which under noise keeps a bit only 0.82 sigma above the trip point.
-
-## 4 Supply rejection and large events
-
-Both regulation amplifiers load on PMOS whose gate bias pb is held to vdd by 20 pF, so the supply reaches the signal and dummy sides alike. The signal amplifier runs at 2.6 mA for noise, with loads of low transconductance (0.22 V of overdrive, L = 1 um), and the dummy amplifier is half of it at the same current density. Supply to differential output is 1.6 to 10.7 V/V from 100 kHz to 1 GHz over the corners, with its peak near 56 MHz, which misses the project's 0.1 V/V (see section 1).
-
-A 100-photoelectron event cuts the common-gate device off for about 80 ns, as the sink's 0.19 mA is the most it can give up. No node is coupled to the anode, so nothing stores the excursion, and the baseline at an SPE 200 ns later is within 1.4 mV of its resting value at every corner (recovery bench).
-
-## 5 Layout
-
-The core (ennlux_core: three stages and the trim DAC with its kit inverters) is drawn by layout/ennlux_core.py with klayout.db into build/gds/ennlux_core.gds, 128.8 um by 100.0 um. Each stage's input pair is four islands in ABBA order and its split tails are interleaved ABBA in shared-drain pairs. The loads sit between dummies (dummy, outp, dummy, outn, dummy) in a substrate ring. The DAC's 63 units form a 4 by 16 array with a dummy row above and below and a dummy at each row end, each bit of two or more units placed in pairs mirrored through the array's centre. The shift source is drawn apart, below the array, because it is wider than a unit. The stage-to-stage links run as equal-length met3 pairs. signoff/core.toml checks the core with KLayout's and Magic's DRC, LVS by Magic and netgen, extraction of capacitance only and the core_bw row, and plants the layout fault pair_drain_swapped. The picture below is made by `make layout-png`.
-
-![Core layout](doc/layout.png)
-
-## 6 Use
-
-`make setup` installs the Python packages (requirements.txt: numpy, pytest and klayout). The channel bench (power-up, search with dark pulses, ten pulses, idle power) runs at the typical corner with:
+`make setup` installs the Python packages (requirements.txt: numpy, pytest, klayout and matplotlib). `make all` compiles the logic for Icarus and the model with OpenVAF, checks the DAC netlist against its generator and draws the core. The channel bench (power-up, search with dark pulses, ten pulses, idle power) runs at the typical corner with:
 
 ```
 make channel
@@ -119,20 +56,31 @@ The tests (measurement code with pytest, then the whole sign-off of every config
 make check
 ```
 
-Both commands install the Python packages first. `make check` needs the project's sign-off command `signoff`, which is installed on the design machines and runs the benches at every corner and mismatch sample. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`. It also needs ngspice 45 with the XSPICE code models and ivlng, Icarus Verilog 13, Magic, netgen, KLayout, and the SKY130 PDK under `$PDK_ROOT`. On 8 cores `.ci/run`, which runs `make check` from a clean build, took 1798 s and 1566 s in the two runs of section 1, less than a minute of it on the core and most of the rest on the trim bench's 48 runs of about 3.5 minutes each.
+`make check` needs the project's sign-off command `signoff`, which is installed on the design machines and runs the benches at every corner and mismatch sample. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`. It also needs ngspice 45 with the XSPICE code models and ivlng, Icarus Verilog 13, OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` runs `make check` from a clean build. Most of its time is the trim bench's 48 runs.
 
-Other targets: `make gds` draws the core, `make layout-png` redraws doc/layout.png, and `make crossings` runs the shortest bench of each block at the range crossings and rewrites doc/crossings.rst.
+The records that are too long for CI run outside it and rewrite their sections of the Model records in doc/:
 
-## 7 Layout of the repository
+| Target | Record |
+|---|---|
+| `make records-trains` | 10,000-pulse Poisson trains through the model at rising rate, baseline and pile-up (about 9 minutes) |
+| `make records-gain` | model against transistors, gain against Vctrl at the four corners |
+| `make records-spread` | the logic's searched code over 1,000 offset draws around the model (about 21 minutes on 2 processes) |
+| `make crossings` | the shortest bench of each block at the range crossings, into the Range crossings record in doc/ |
+
+`make plots RUN=folder RUN_LABEL=text` redraws the datasheet's plots from a run folder of `signoff run` or `signoff sim`, `make layout-png` redraws the layout picture, and `make gds` draws the core.
+
+## 3 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a block; ennlux_core and ennlux_channel are the levels above; ennlux_dac.spice is written by gen_dac.py |
 | rtl/ | the search logic in SystemVerilog |
-| benches/ | ngspice decks, one a row group, and the trim bench's script; lib/ holds the sensor model, the logic's d_cosim wrapper and shared bench parts |
+| model/ | the Verilog-A model of the channel and the script of its records |
+| benches/ | ngspice decks, the command benches (trim, model, logic, flow) and the logic's reset testbench; lib/ holds the sensor model, the logic's d_cosim wrapper and shared bench parts |
+| flow/ | the stock OpenROAD flow's settings and constraints for the logic |
 | layout/ | the core's klayout.db script and its picture |
 | crossings/ | the configuration and script of the range-crossing runs |
-| ennlux_meas/ | measurement code that the benches' post scripts run |
+| ennlux_meas/ | measurement and fitting code that the benches run |
 | tests/ | pytest tests of the measurement code; faults/ holds the planted fault patches |
 | signoff/ | the sign-off configurations, the locked limits, the pending list and the records of the psrr attempts |
-| doc/ | design review, design failures, the crossing record and the layout picture |
+| doc/ | datasheet and its plots, model records, design review, design failures, the crossing record and the layout picture |
