@@ -31,8 +31,11 @@ wrote, run by hand with ngspice.
    -1.7e-5 dB. Both mismatch samples at the same crossing rise smoothly by
    0.4 to 1 microdecibel a step. Solving with reltol 1e-8 instead of 1e-6
    gave the same figures to three digits, so the step comes from the
-   device models, not the solver. It is not mended and is listed in the
-   pending list. At the four locked corners the smallest step is positive.
+   device models, not the solver. A scratch copy of the gain deck at the
+   same crossing gave the same step at 100 kHz and 1 MHz (-1.8e-5 dB), so it
+   lies in the off triode's conductance and not in its capacitance. At
+   100 MHz the capacitance adds enough that every step is positive. It is
+   not mended and is listed in the pending list. At the four locked corners the smallest step is positive.
 
 1.4 Gain step of -1.4e-5 dB in a mismatch sample at ff_hot
    In mismatch sample 1 at ff_hot (gain bench under signoff sim with two
