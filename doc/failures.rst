@@ -293,7 +293,9 @@ wrote, run by hand with ngspice.
    The 1.3 um shift source of 4.5 did not fit the unit array's 1 um cells,
    and LVS found W = 1 um in the layout. It is drawn apart, below the array,
    and its old slot holds a unit whose gate sits on the row's vbn bar, which
-   the schematic carries as a dummy.
+   the schematic carries as a dummy. The array rows kept a met2 track for the
+   shift source's net, which no unit used, until the source's met3 wire was
+   run straight to its switch track. The core is now 97.5 um high.
 
 7. Model
 --------

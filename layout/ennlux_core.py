@@ -410,6 +410,7 @@ def stage(canvas, origin):
 # Trim DAC geometry, core um
 # ---------------------------------------------------------------------------
 BITS        = ["0", "1", "2", "3", "4", "5", "h"]
+ARRAY_BITS  = BITS[:-1]       # the shift source is drawn below the array
 SWITCH_W    = {"0": 0.42, "1": 0.42, "2": 0.84, "3": 0.84, "4": 1.68, "5": 1.68, "h": 0.42}
 DRIVER_ROW  = 0.4             # inverters flipped onto the vss rail
 PIN_Y       = DRIVER_ROW - 1.19
@@ -491,6 +492,7 @@ def dac(canvas, layout, top, group_x0, link_p, link_n, vbn_x, vss_x, vdd_x):
     switch_tracks = Channel(-6.3, ["ioutp", "ioutn", "vdd"] + [f"unit{b}" for b in BITS])
     bit_tracks = Channel(-12.6, [f"d{b}" for b in BITS[:6]] + ["done"])
     unit_x = {f"unit{b}": ARRAY_X0 - 1.0 - index * 1.0 for index, b in enumerate(BITS)}
+    array_x = {f"unit{b}": unit_x[f"unit{b}"] for b in ARRAY_BITS}
     inputs = {}
 
     # bit drivers and steering switches, one group a bit
@@ -555,7 +557,7 @@ def dac(canvas, layout, top, group_x0, link_p, link_n, vbn_x, vss_x, vdd_x):
         canvas.box(NSDM, cells[0].x0 - 0.13, diff_y - 0.13, cells[-1].x1 + 0.13, diff_y + 1.13)
         canvas.box(NPC, gates[0][0] - 0.1, bar_y - 0.02, gates[-1][1] + 0.1, bar_y + 0.35)
         if active:
-            tracks = Channel(diff_y - 0.7, [f"unit{b}" for b in BITS])
+            tracks = Channel(diff_y - 0.7, [f"unit{b}" for b in ARRAY_BITS])
             rail_top = tracks.bottom() - 0.3
             gate_bar(canvas, gates[0][0], bar_y, gates[0][1])
             gate_bar(canvas, gates[1][0], bar_y, gates[-2][1])
@@ -584,7 +586,7 @@ def dac(canvas, layout, top, group_x0, link_p, link_n, vbn_x, vss_x, vdd_x):
                 else:
                     stub(canvas, sx, diff_y + 0.5, tracks.y[f"unit{bit}"])
         if active:
-            for net, x in unit_x.items():
+            for net, x in array_x.items():
                 tracks.track(canvas, net, x - 0.25, cells[-1].x1 - 0.3)
                 via2(canvas, x, tracks.y[net])
                 last_track[net] = tracks.y[net]
@@ -597,9 +599,9 @@ def dac(canvas, layout, top, group_x0, link_p, link_n, vbn_x, vss_x, vdd_x):
         lowest_rail = (rail_top + rail_bottom) / 2
         y = rail_bottom - 0.4
 
-    for net, x in unit_x.items():
+    for net, x in array_x.items():
         vwire(canvas, MET3, x, last_track[net], switch_tracks.y[net], 0.5)
-    y = shift_source(canvas, rail_bottom, unit_x["unith"], last_track["unith"], vbn_x, last_bar)
+    y = shift_source(canvas, rail_bottom, unit_x["unith"], switch_tracks.y["unith"], vbn_x, last_bar)
     return {
         "bit_tracks": bit_tracks,
         "inputs": inputs,
