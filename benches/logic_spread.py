@@ -28,7 +28,9 @@ from ennlux_meas import logic                            # noqa: E402
 from ennlux_meas.io import MeasurementError              # noqa: E402
 
 CORNER       = "ss_cold"
-SIGMA        = 38.6e-3
+# untrimmed sigma over 12 samples at ss_cold, CI run of commit 03932e8
+SIGMA        = 45.7e-3
+SIGMA_RUN    = "03932e8"
 DRAWS        = 1000
 SEED         = 20261222
 PROCESSES    = 6
@@ -144,7 +146,7 @@ def section(rows, fitted, commit, command, minutes, processes):
         f"output offset. The model card is the one that the model bench fitted at {CORNER} "
         f"(LSB {lsb:.2f} mV, search shift {shift:.2f} mV or {shift / lsb:.2f} LSB). Each draw "
         f"adds a Gaussian offset of sigma {SIGMA * 1e3:.1f} mV, the untrimmed sigma that CI "
-        f"measured at {CORNER} on commit 2959b2c, to the fitted voff of "
+        f"measured at {CORNER} on commit {SIGMA_RUN}, to the fitted voff of "
         f"{fitted['voff'] * 1e3:.2f} mV. The drawn offsets span {offsets.min():.1f} to "
         f"{offsets.max():.1f} mV with a sample sigma of {offsets.std(ddof=1):.1f} mV. The model "
         f"has no noise and its comparator trip is at zero, so the record shows the logic and "
