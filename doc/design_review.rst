@@ -8,7 +8,7 @@ channel was then reviewed as built, with hand cases, a behavioural Monte
 Carlo of the search and simulations of the schematic, which gave D1 to D4.
 Each row gives the failing case, its severity, the fix taken into the design
 and the bench or run that covers it. Results are from the CI run of commit
-2959b2c (README, section 1): the four corners (tt, ss_cold, ss_hot, ff_hot),
+03932e8 (README, section 1): the four corners (tt, ss_cold, ss_hot, ff_hot),
 12 mismatch samples a corner on the trim rows, and the core simulated from
 its extracted layout, unless another run is named.
 
@@ -48,7 +48,7 @@ The findings and their state are listed in the table below.
        3 mV with large pairs and wide loads.
      - trim bench, 12 samples a corner (trim_range, untrimmed_offset)
      - Cascade gain 18.6 dB at tt on the extracted core. Sigma over
-       half-range 0.110 at tt and 0.137 at ss_cold.
+       half-range 0.135 at tt and 0.158 at ss_cold.
    * - R3
      - A dark pulse during the search flips a decision that is never
        revisited.
@@ -187,15 +187,15 @@ The findings and their state are listed in the table below.
        kickback, now read clear of any firing.
      - trim bench with seeded noise, 12 samples a corner (search_code,
        trim_offset)
-     - Code error 1 LSB or less in every sample, trim_offset 12.0 mV
-       worst (tt).
+     - Code error 1 LSB or less in every sample, trim_offset 9.63 mV
+       worst (ss_hot).
    * - D4
      - 100 photoelectrons left the baseline 50 mV high 200 ns later,
        stored on the coupled PMOS gates.
      - medium
      - The coupling is removed by D1's repair. No clamp was needed.
      - recovery bench, every corner (project row recovery, at most 5 mV)
-     - 0.20 to 1.38 mV.
+     - 0.19 to 1.39 mV.
 
 2. Case judged not a fault
 --------------------------

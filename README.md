@@ -18,17 +18,17 @@ There is no offset-compensation loop, so the baseline does not move with the dar
 
 ## 1 Results
 
-The datasheet in doc/ gives the ports, the sequence, the performance over corners and mismatch with its plots, supply rejection and large events, the layout, the model, the logic and the limits of the design. The summary below comes from `.ci/run` on a fresh clone of commit 38e9936 on 2026-12-22 (1502 s on 8 cores), which ran `signoff run` on signoff/core.toml (SIGNOFF PASS) and signoff/ennlux.toml (SIGNOFF OPEN, psrr only). The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C, high resistors), ss_hot (1.71 V, 85 C, high resistors) and ff_hot (1.89 V, 85 C, low resistors), and the trim rows hold 12 fixed-seed mismatch samples at each. In every bench the core is the netlist extracted from its layout. The buffer, bias, followers, comparator and kit cells are schematics with estimated wire loads, which is why signoff reports the rows as met on the schematic.
+The datasheet in doc/ gives the ports, the sequence, the performance over corners and mismatch with its plots, supply rejection and large events, the layout, the model, the logic and the limits of the design. The summary below comes from `.ci/run` on a fresh clone of commit 03932e8 on 2026-12-22 (1639 s on 8 cores), which ran `signoff run` on signoff/core.toml (SIGNOFF PASS) and signoff/ennlux.toml (SIGNOFF OPEN, psrr only). The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C, high resistors), ss_hot (1.71 V, 85 C, high resistors) and ff_hot (1.89 V, 85 C, low resistors), and the trim rows hold 12 fixed-seed mismatch samples at each. In every bench the core is the netlist extracted from its layout. The buffer, bias, followers, comparator and kit cells are schematics with estimated wire loads, which is why signoff reports the rows as met on the schematic.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
 | spe_peak | at least 40 mV | 90.4 mV (ff_hot) | spe, extracted core |
 | cascade_bw (and stretch) | at least 200 (300) MHz | 424 MHz (ss_hot) | cascade, extracted core |
 | gain_span, gain_monotonic | at least 24 dB, at least 0 dB | 30.7 dB (ff_hot), 6e-6 dB (tt) | gain, extracted core |
-| trim_offset | at most 20 mV | 12.1 mV (tt) | trim, extracted core |
-| trim_range (sigma), untrimmed_offset (sigma) | at most 0.25, printed | 0.136, 38.5 mV (ss_cold) | trim, extracted core |
+| trim_offset | at most 20 mV | 9.63 mV (ss_hot) | trim, extracted core |
+| trim_range (sigma), untrimmed_offset (sigma) | at most 0.25, printed | 0.158, 45.7 mV (ss_cold) | trim, extracted core |
 | search_code, search_clocks | at most 1 LSB, at most 64 | 1 LSB, 60 clocks | trim, extracted core |
-| baseline | at most 5 mV | 0.048 mV (ss_cold) | baseline, extracted core |
+| baseline | at most 5 mV | 0.049 mV (ss_cold) | baseline, extracted core |
 | power (tt) | at most 30 mW | 12.7 mW | channel, extracted core |
 | function_typical, function | at least 40 mV | 202 mV (tt), 89.3 mV (ff_hot) | channel, extracted core and logic |
 | loop_signal, loop_dummy | at least 60 deg | 65.7 deg, 65.4 deg | loop, extracted core |
@@ -37,7 +37,7 @@ The datasheet in doc/ gives the ports, the sequence, the performance over corner
 | logic_bench, logic_reset | 0, 0 | 0 of 220 checks, 0 | logic, RTL around the model |
 | flow_route, four slack rows | 0, at least 0 ns | 0, hold 0.142 ns (fast) | flow, stock OpenROAD |
 | core_bw (core.toml) | at least 200 MHz | 526 MHz (ss_hot) | core, extracted core alone |
-| dark_search, recovery, trim_monotonic (project rows) | 1 LSB, 5 mV, at least 0 mV | 0 LSB, 1.38 mV, 3.63 mV | channel, recovery, model |
+| dark_search, recovery, trim_monotonic (project rows) | 1 LSB, 5 mV, at least 0 mV | 0 LSB, 1.39 mV, 3.63 mV | channel, recovery, model |
 | psrr (project row) | at most 0.1 | 10.7 (ss_cold), unmet | psrr, extracted core |
 
 The psrr row is not met. Supply to differential output is 4.1 V/V at tt and 10.7 V/V at ss_cold near 56 MHz, against 0.1. Three recorded attempts (signoff/attempts, design failure 3.6) show that the rest is set by the buffer amplifiers' loads, so the row stays in `signoff/pending` as out of reach with that figure. The other items there are a probe that signoff cannot rename into the drawn core (tool) and a gain step of -1.7e-5 dB at one range crossing, where the triode is off. The planted faults triode_gate_to_vss (gain_span), dac_group_swapped (trim_monotonic), logic_last_comparison (logic_bench) and pair_drain_swapped (lvs of the core) were all caught.
