@@ -333,16 +333,16 @@ The search logic (the SystemVerilog RTL in Icarus, through d_cosim) was run
 around the Verilog-A model of the channel once for each of 1000 seeded draws
 of the output offset. The model card is the one that the model bench fitted at
 ss_cold (LSB 9.77 mV, search shift 6.90 mV or 0.71 LSB). Each draw adds a
-Gaussian offset of sigma 38.6 mV, the untrimmed sigma that CI measured at
-ss_cold on commit 2959b2c, to the fitted voff of -4.66 mV. The drawn offsets
-span -131.7 to 98.3 mV with a sample sigma of 36.7 mV. The model has no noise
+Gaussian offset of sigma 45.7 mV, the untrimmed sigma that CI measured at
+ss_cold on commit 03932e8, to the fitted voff of -4.66 mV. The drawn offsets
+span -155.1 to 117.2 mV with a sample sigma of 43.5 mV. The model has no noise
 and its comparator trip is at zero, so the record shows the logic and the
 search shift alone. The best code is the one whose output with done high lies
 nearest the trip point, from the model's static equation. This is a record,
 not a gate.
 
-Run: python3 benches/logic_spread.py --processes 2 (make records-spread),
-2026-12-22, commit 4923dd3, seed 20261222, 2 ngspice processes at a time, 21.2
+Run: python3 benches/logic_spread.py --processes 6 (make records-spread),
+2026-12-22, commit a030851, seed 20261222, 6 ngspice processes at a time, 10.1
 minutes.
 
 The searched code's error against the best code is counted below.
@@ -353,9 +353,9 @@ The searched code's error against the best code is counted below.
    * - Error (LSB)
      - Draws
    * - +0
-     - 800
+     - 805
    * - +1
-     - 200
+     - 195
 
 The failures are counted below.
 
@@ -367,7 +367,7 @@ The failures are counted below.
    * - error beyond 1 LSB
      - 0
    * - code other than the noiseless search predicts
-     - 2
+     - 10
    * - other failed check (clocks, firings, done, comp_en)
      - 0
    * - run that did not finish
@@ -386,18 +386,66 @@ predicted path.
      - Predicted
      - Best
      - Closest trial (mV)
-   * - 88
-     - 32.39
+   * - 3
+     - 42.01
+     - 36
+     - 37
+     - 36
+     - 0.014
+   * - 192
+     - 32.26
      - 35
      - 36
      - 35
-     - 0.160
-   * - 413
-     - 32.34
+     - 0.026
+   * - 229
+     - 12.70
+     - 33
+     - 34
+     - 33
+     - 0.082
+   * - 309
+     - 71.71
+     - 39
+     - 40
+     - 39
+     - 0.228
+   * - 363
+     - 32.29
      - 35
      - 36
      - 35
+     - 0.052
+   * - 401
+     - 2.91
+     - 32
+     - 33
+     - 32
+     - 0.039
+   * - 444
+     - -35.72
+     - 28
+     - 29
+     - 28
+     - 0.021
+   * - 528
+     - 71.59
+     - 39
+     - 40
+     - 39
      - 0.109
+   * - 638
+     - -74.87
+     - 24
+     - 25
+     - 24
+     - 0.008
+   * - 684
+     - -35.71
+     - 28
+     - 29
+     - 28
+     - 0.035
 
 Every draw listed had a trial within 0.05 LSB of the trip point. The
 comparator's input filter still holds 0.5 % of the step from the previous

@@ -64,7 +64,7 @@ The records that are too long for CI run outside it and rewrite their sections o
 |---|---|
 | `make records-trains` | 10,000-pulse Poisson trains through the model at rising rate, baseline and pile-up (about 9 minutes) |
 | `make records-gain` | model against transistors, gain against Vctrl at the four corners |
-| `make records-spread` | the logic's searched code over 1,000 offset draws around the model (about 21 minutes on 2 processes) |
+| `make records-spread` | the logic's searched code over 1,000 offset draws around the model (about 10 minutes on 6 processes) |
 | `make crossings` | the shortest bench of each block at the range crossings, into the Range crossings record in doc/ |
 
 `make plots RUN=folder RUN_LABEL=text` redraws the datasheet's plots from a run folder of `signoff run` or `signoff sim`, `make layout-png` redraws the layout picture, and `make gds` draws the core.
