@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from trim import environment                     # noqa: E402
 from ennlux_meas import flow                     # noqa: E402
 from ennlux_meas.io import MeasurementError, print_figure  # noqa: E402
 
@@ -20,13 +21,6 @@ LOGS      = WORK / "logs" / "sky130hd" / "ennlux_sar" / "base"
 LIBERTY   = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
 CORNERS   = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
 THREADS   = 2
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set")
-    return value
 
 
 def run(command, log, extra):

@@ -20,9 +20,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT))
 
 from logic import RELEASE, Case, case_file                # noqa: E402
+from records import commit, fit, replace_section         # noqa: E402
 from trim import expand                                  # noqa: E402
 from ennlux_meas import logic                            # noqa: E402
 from ennlux_meas.io import MeasurementError              # noqa: E402
@@ -34,12 +36,8 @@ SIGMA_RUN    = "03932e8"
 DRAWS        = 1000
 SEED         = 20261222
 PROCESSES    = 6
-MODEL_RUN    = ROOT / "build" / "records" / "spread_model"
 WORK         = ROOT / "build" / "records" / "spread"
-RECORDS      = ROOT / "doc" / "records.rst"
 HEADING      = "Searched code over offset draws"
-BEGIN        = ".. begin search\n"
-END          = ".. end search\n"
 FAILURES     = ("error", "aborted", "timestep too small", "singular matrix")
 CARD_LINE    = re.compile(r"^\+\s*(\w+)\s*=\s*(\S+)\s*$")
 
@@ -56,12 +54,7 @@ CLOSE        = 0.05
 def fit_model():
     """The model bench at the corner, whose fitted card, header and kit
     cells the draws reuse."""
-    command = ["signoff", "sim", "signoff/ennlux.toml", "model", "--corner", CORNER,
-               "--out", str(MODEL_RUN.relative_to(ROOT))]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasurementError(f"the model bench failed at {CORNER}: {result.stdout[-400:]}")
-    folder = MODEL_RUN / "spec" / "model" / CORNER
+    folder, _ = fit(CORNER)
     parameters = {}
     for line in (folder / "model_card.spice").read_text().splitlines():
         match = CARD_LINE.match(line)
@@ -229,21 +222,12 @@ def section(rows, fitted, commit, command, minutes, processes):
 
 
 def write_section(lines):
-    """Replace the search section of the records, between its comments, or
-    add one at the end."""
+    """Replace the search section of the records, between its comments."""
     wrapped = []
     for line in lines:
         plain = line and not line.startswith((" ", ".", "-")) and line != HEADING
         wrapped.append(textwrap.fill(line, 78) if plain else line)
-    block = BEGIN + "\n" + "\n".join(wrapped) + "\n" + END
-    text = RECORDS.read_text() if RECORDS.is_file() else ""
-    if BEGIN in text and END in text:
-        head, rest = text.split(BEGIN, 1)
-        _, tail = rest.split(END, 1)
-        text = head + block + tail
-    else:
-        text = (text.rstrip("\n") + "\n\n" if text else "") + block
-    RECORDS.write_text(text)
+    replace_section("search", "\n".join(wrapped))
 
 
 def main():
@@ -278,11 +262,9 @@ def main():
             handle.write(f"{row['index']},{row['voff'] * 1e3:.4f},{row['searched']},"
                          f"{row['expected']},{row['best']},{'; '.join(row['failed'])}\n")
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip()
     minutes = (time.monotonic() - started) / 60
     command = " ".join(["python3", "benches/logic_spread.py"] + sys.argv[1:])
-    write_section(section(rows, fitted, commit, command, minutes, arguments.processes))
+    write_section(section(rows, fitted, commit(), command, minutes, arguments.processes))
     errors = collections.Counter(row["error"] for row in rows)
     print(f"draws = {len(rows)}  minutes = {minutes:.1f}  errors = {dict(sorted(errors.items(), key=str))}")
     return 0

@@ -255,7 +255,9 @@ def commit():
     return result.stdout.strip() or "unknown"
 
 
-def write_section(name, lines, target):
+def replace_section(name, body):
+    """Write body between the begin and end comments of a section, starting
+    the records from their head when the file is not there yet."""
     if DOC.is_file():
         text = DOC.read_text()
     else:
@@ -264,10 +266,13 @@ def write_section(name, lines, target):
     begin, end = f".. begin {name}\n", f".. end {name}\n"
     if begin not in text or end not in text:
         raise MeasurementError(f"{DOC} has no {name} section")
-    body = "\n".join(lines + ["", f"Run: make {target}, commit {commit()}.", ""])
     head, rest = text.split(begin, 1)
     _, tail = rest.split(end, 1)
     DOC.write_text(head + begin + "\n" + body + "\n" + end + tail)
+
+
+def write_section(name, lines, target):
+    replace_section(name, "\n".join(lines + ["", f"Run: make {target}, commit {commit()}.", ""]))
 
 
 def main(argv):
