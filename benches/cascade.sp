@@ -16,7 +16,7 @@ ennlux cascade: bandwidth from the first stage's input to the outputs
 set wr_singlescale
 set wr_vecnames
 op
-let drop = v(vdd) - v(sigp)
+let drop = v(avdd) - v(sigp)
 let src1 = v(xcore.xstage1.srcp)
 let tri1 = v(vctrl) - src1
 echo "op_rcg_drop_v = $&drop"

@@ -13,10 +13,13 @@ ennlux core: bandwidth of the drawn core alone
 * ---------------------------------------------------------------------------
 * supplies and references
 * ---------------------------------------------------------------------------
-vsup    vdd_s   0       {vdd}
-rsup    vdd_s   vdd     0.5
-cdec    vdd     0       1n
-ibias   vdd     ibias   20u
+vsup    avdd_s  0       {vdd}
+rsup    avdd_s  avdd    0.5
+cdec    avdd    0       1n
+vsupd   dvdd_s  0       {vdd}
+rsupd   dvdd_s  dvdd    0.5
+cdecd   dvdd    0       1n
+ibias   avdd     ibias   20u
 vvctrl  vctrl_s 0       1.8
 rvctrl  vctrl_s vctrl   1k
 
@@ -42,9 +45,9 @@ xrsn    srcn_i  sign    0       sky130_fd_pr__res_high_po_5p73 l=24
 * ---------------------------------------------------------------------------
 * core between the bias and the followers
 * ---------------------------------------------------------------------------
-xbias   vdd 0 ibias vbn ennlux_bias
-xcore   vdd 0 sigp sign vctrl vbn d0 d1 d2 d3 d4 d5 done casp casn ennlux_core
-xfol    vdd 0 casp casn outp outn vbn ennlux_follower
+xbias   avdd 0 ibias vbn ennlux_bias
+xcore   avdd 0 dvdd 0 sigp sign trimp trimn vctrl vbn d0 d1 d2 d3 d4 d5 done casp casn ennlux_core
+xfol    avdd 0 casp casn outp outn vbn ennlux_follower
 clp     outp    0       0.5p
 cln     outn    0       0.5p
 

@@ -31,10 +31,13 @@ ennlux dark: offset searches under dark pulses with the sensor biased
 * ---------------------------------------------------------------------------
 * sources
 * ---------------------------------------------------------------------------
-vsup    vdd_s   0       {vdd}
-rsup    vdd_s   vdd     0.5
-cdec    vdd     0       1n
-ibias   vdd     ibias   20u
+vsup    avdd_s  0       {vdd}
+rsup    avdd_s  avdd    0.5
+cdec    avdd    0       1n
+vsupd   dvdd_s  0       {vdd}
+rsupd   dvdd_s  dvdd    0.5
+cdecd   dvdd    0       1n
+ibias   avdd     ibias   20u
 vvctrl  vctrl_s 0       1.8
 rvctrl  vctrl_s vctrl   1k
 vclk    clk_s   0       pulse(0 {vdd} 0.1u 100p 100p 9.9n 20n)
@@ -65,13 +68,13 @@ xburst2 cathode cell    sipm_avalanche t0=5.41u
 * ---------------------------------------------------------------------------
 * DUT
 * ---------------------------------------------------------------------------
-xdut    vdd 0 in vctrl ibias clk clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb ennlux_channel
+xdut    avdd 0 dvdd 0 in vctrl ibias clk load clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb ennlux_channel
 clp     outp    0       0.5p
 cln     outn    0       0.5p
 
-xlogic  vdd 0 clk_logic rst_n comp load ci ci ci ci ci ci d0 d1 d2 d3 d4 d5 comp_en done
+xlogic  dvdd 0 clk_logic rst_n comp load ci ci ci ci ci ci d0 d1 d2 d3 d4 d5 comp_en done
 +       ennlux_sar_logic supply={vdd}
-xdone   done 0 0 vdd vdd done_b sky130_fd_sc_hd__inv_1
+xdone   done 0 0 dvdd dvdd done_b sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------------------
 * control
@@ -79,10 +82,10 @@ xdone   done 0 0 vdd vdd done_b sky130_fd_sc_hd__inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd outp outn d0 d1 d2 d3 d4 d5
+save avdd dvdd outp outn d0 d1 d2 d3 d4 d5
 tran 0.5n 6.55u
 let vdiff = v(outp) - v(outn)
-let supply = v(vdd)
+let supply = v(dvdd)
 wrdata dark.txt vdiff supply d0 d1 d2 d3 d4 d5
 .endc
 .end

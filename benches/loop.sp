@@ -27,7 +27,7 @@ iin     0       in      dc 0 ac 0
 * DUT
 * ---------------------------------------------------------------------------
 xbias   vdd     0       ibias   vbn     ennlux_bias
-xrcg    vddrcg  0       in      sigp    sign    vbn
+xrcg    vddrcg  0       in      sigp    sign    trimp   trimn   vbn
 +       gsiga   gsigb   gduma   gdumb   ennlux_rcg
 
 * first gain stage's input

@@ -24,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 * operating point at code 32
 op
-let supply_v = v(vdd_s)
+let supply_v = v(avdd_s)
 set supply = "$&supply_v"
 let vin_dc = v(in)
 let vcm = (v(outp) + v(outn))/2

@@ -16,9 +16,10 @@ Ennlux psrr: supply to differential output, sensor in place
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn vdd in xdut.sigp xdut.sign
+save outp outn avdd dvdd in xdut.sigp xdut.sign
 op
 alter @vsup[acmag] = 1
+alter @vsupd[acmag] = 1
 ac dec 20 1e5 1e9
 let gain   = mag(v(outp) - v(outn))
 let anode  = mag(v(in))

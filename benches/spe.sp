@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 op
 let vin = v(in)
-let drop = v(vdd) - v(xdut.sigp)
+let drop = v(avdd) - v(xdut.sigp)
 let outcm = (v(outp) + v(outn))/2
 echo "op_in_v = $&vin"
 echo "op_rcg_drop_v = $&drop"

@@ -24,6 +24,7 @@ rd5     hi      d5      1k
 rdone   0       done    1k
 rsearch 0       search_en 1k
 rtest   0       test_en 1k
+rload   0       load    1k
 
 * ---------------------------------------------------------------------------
 * control

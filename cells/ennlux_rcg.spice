@@ -11,7 +11,15 @@
 * conductance and drain junctions, which move the anode against the
 * sensor's 307 pF.
 
-.subckt ennlux_rcg vdd vss in sigp sign vbn gsig_a gsig_b gdum_a gdum_b
+*
+* Each load is split at a tap (trimp, trimn) for the trim DAC, 0.18 of the
+* way down from vdd. The DAC's current then moves the stage input as an
+* offset ahead of the first stage does, so both see the same gain at every
+* temperature; into the first stage's own loads it missed that stage's gm,
+* and a code found at -20 C drifted by about 12 % of the untrimmed offset at
+* 85 C. The tap's 295 ohm gives the same LSB as before.
+
+.subckt ennlux_rcg vdd vss in sigp sign trimp trimn vbn gsig_a gsig_b gdum_a gdum_b
 
 * ---------------------------------------------------------------------------
 * PMOS gate bias
@@ -29,8 +37,10 @@ xcpb    vdd    pb                 sky130_fd_pr__cap_mim_m3_1  w=100 l=100
 * ---------------------------------------------------------------------------
 * Signal side
 * ---------------------------------------------------------------------------
-* load, 1.43 kohm, wide for matching
-xrts    vdd    sigp          vss  sky130_fd_pr__res_high_po_5p73 l=24
+* load, 1.43 kohm, wide for matching, split at the trim tap; the two parts
+* add to the whole load's length less one head's worth
+xrtsa   vdd    trimp         vss  sky130_fd_pr__res_high_po_5p73 l=3.3
+xrtsb   trimp  sigp          vss  sky130_fd_pr__res_high_po_5p73 l=19.4
 
 * common gate, LVT and wide for a low Vgs, long for low output conductance
 xm1s    sigp   gsig_b in     vss  sky130_fd_pr__nfet_01v8_lvt w=240 l=2    ad=69.6  as=69.6  pd=480.58 ps=480.58
@@ -56,7 +66,8 @@ xccs    gsig_b vss                sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 * Dummy side
 * ---------------------------------------------------------------------------
 * load, common gate and sink exactly as on the signal side
-xrtd    vdd    sign          vss  sky130_fd_pr__res_high_po_5p73 l=24
+xrtda   vdd    trimn         vss  sky130_fd_pr__res_high_po_5p73 l=3.3
+xrtdb   trimn  sign          vss  sky130_fd_pr__res_high_po_5p73 l=19.4
 xm1d    sign   gdum_b dum    vss  sky130_fd_pr__nfet_01v8_lvt w=240 l=2    ad=69.6  as=69.6  pd=480.58 ps=480.58
 xmkd1   dum    vbn    sinkd  vss  sky130_fd_pr__nfet_01v8     w=80  l=1    ad=23.2  as=23.2  pd=160.58 ps=160.58
 xmkd2   sinkd  vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=80  l=1    ad=23.2  as=23.2  pd=160.58 ps=160.58

@@ -9,10 +9,13 @@
 .include $ROOT/cells/ennlux_core.spice
 
 * supplies and references
-vsup    vdd_s   0       {vdd}
-rsup    vdd_s   vdd     0.5
-cdec    vdd     0       1n
-ibias   vdd     ibias   20u
+vsup    avdd_s  0       {vdd}
+rsup    avdd_s  avdd    0.5
+cdec    avdd    0       1n
+vsupd   dvdd_s  0       {vdd}
+rsupd   dvdd_s  dvdd    0.5
+cdecd   dvdd    0       1n
+ibias   avdd     ibias   20u
 vvctrl  vctrl_s 0       1.8
 rvctrl  vctrl_s vctrl   1k
 vclk    clk     0       0
@@ -32,13 +35,13 @@ xsup    cathode 0       sipm_supply
 xsipm   cathode in      cell    sipm
 
 * blocks
-xbias   vdd 0 ibias vbn ennlux_bias
-xrcg    vdd 0 in sigp sign vbn gsig gsig gdum gdum ennlux_rcg
+xbias   avdd 0 ibias vbn ennlux_bias
+xrcg    avdd 0 in sigp sign trimp trimn vbn gsig gsig gdum gdum ennlux_rcg
 vtestp  sigp    sigp_t  dc 0 ac 0.5
 vtestn  sign    sign_t  dc 0 ac -0.5
-xcore   vdd 0 sigp_t sign_t vctrl vbn d0 d1 d2 d3 d4 d5 done casp casn ennlux_core
-xfol    vdd 0 casp casn outp outn vbn ennlux_follower
-xcmp    vdd 0 clk outp outn comp compb ennlux_strongarm
+xcore   avdd 0 dvdd 0 sigp_t sign_t trimp trimn vctrl vbn d0 d1 d2 d3 d4 d5 done casp casn ennlux_core
+xfol    avdd 0 casp casn outp outn vbn ennlux_follower
+xcmp    dvdd 0 clk outp outn comp compb ennlux_strongarm
 clp     outp    0       0.5p
 cln     outn    0       0.5p
 cwsp    sigp    0       15f

@@ -9,10 +9,13 @@
 .include $ROOT/cells/ennlux_channel.spice
 
 * supplies and references
-vsup    vdd_s   0       {vdd}
-rsup    vdd_s   vdd     0.5
-cdec    vdd     0       1n
-ibias   vdd     ibias   20u
+vsup    avdd_s  0       {vdd}
+rsup    avdd_s  avdd    0.5
+cdec    avdd    0       1n
+vsupd   dvdd_s  0       {vdd}
+rsupd   dvdd_s  dvdd    0.5
+cdecd   dvdd    0       1n
+ibias   avdd     ibias   20u
 vvctrl  vctrl_s 0       1.8
 rvctrl  vctrl_s vctrl   1k
 
@@ -21,6 +24,7 @@ vclk    clk_s   0       0
 rclk    clk_s   clk     50
 vcen    cen_s   0       0
 rcen    cen_s   comp_en 1k
+rload   0       load    1k
 
 * code 32, search ended
 vhi     hi      0       {vdd}
@@ -36,6 +40,6 @@ rdone   hi      done    1k
 xsup    cathode 0       sipm_supply
 xsipm   cathode in      cell    sipm
 
-xdut    vdd 0 in vctrl ibias clk clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb ennlux_channel
+xdut    avdd 0 dvdd 0 in vctrl ibias clk load clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb ennlux_channel
 clp     outp    0       0.5p
 cln     outn    0       0.5p

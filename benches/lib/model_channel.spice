@@ -9,9 +9,12 @@
 .include model_card.spice
 
 * supplies and references
-vsup    vdd_s   0       {vdd}
-rsup    vdd_s   vdd     0.5
-cdec    vdd     0       1n
+vsup    avdd_s  0       {vdd}
+rsup    avdd_s  avdd    0.5
+cdec    avdd    0       1n
+vsupd   dvdd_s  0       {vdd}
+rsupd   dvdd_s  dvdd    0.5
+cdecd   dvdd    0       1n
 vvctrl  vctrl_s 0       1.8
 rvctrl  vctrl_s vctrl   1k
 
@@ -30,7 +33,7 @@ xsup    cathode 0       sipm_supply
 xsipm   cathode in      cell    sipm
 
 * model
-nchan   in vctrl d0 d1 d2 d3 d4 d5 done outp outn comp vdd 0 ennlux_fit
+nchan   in vctrl d0 d1 d2 d3 d4 d5 done outp outn comp avdd 0 ennlux_fit
 clp     outp    0       0.5p
 cln     outn    0       0.5p
 ccomp   comp    0       5f

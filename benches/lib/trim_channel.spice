@@ -10,10 +10,13 @@
 .include $ROOT/cells/ennlux_channel.spice
 
 * supplies and references
-vsup    vdd_s   0       {vdd}
-rsup    vdd_s   vdd     0.5
-cdec    vdd     0       1n
-ibias   vdd     ibias   20u
+vsup    avdd_s  0       {vdd}
+rsup    avdd_s  avdd    0.5
+cdec    avdd    0       1n
+vsupd   dvdd_s  0       {vdd}
+rsupd   dvdd_s  dvdd    0.5
+cdecd   dvdd    0       1n
+ibias   avdd     ibias   20u
 vvctrl  vctrl_s 0       1.8
 rvctrl  vctrl_s vctrl   1k
 vclk    clk_s   0       pulse(0 {vdd} 0.1u 100p 100p 9.9n 20n)
@@ -24,13 +27,13 @@ xsup    cathode 0       sipm_supply
 xsipm   cathode in      cell    sipm
 
 * channel and its loads
-xdut    vdd 0 in vctrl ibias clk clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb ennlux_channel
+xdut    avdd 0 dvdd 0 in vctrl ibias clk load clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb ennlux_channel
 clp     outp    0       0.5p
 cln     outn    0       0.5p
 
 * bench cells
-xdone   done 0 0 vdd vdd done_b sky130_fd_sc_hd__inv_1
-xtest   search_en test_en 0 0 vdd vdd comp_en sky130_fd_sc_hd__or2_1
+xdone   done 0 0 dvdd dvdd done_b sky130_fd_sc_hd__inv_1
+xtest   search_en test_en 0 0 dvdd dvdd comp_en sky130_fd_sc_hd__or2_1
 
 * ---------------------------------------------------------------------------
 * noise at the outputs
