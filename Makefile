@@ -61,8 +61,8 @@ plots: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# whole channel at the typical corner
-channel: setup rtl
+# whole channel at the typical corner, with everything that it simulates built first
+channel: all
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
 # range crossings, outside CI; writes doc/crossings.rst

@@ -10,14 +10,13 @@
 * large event. The supply gain left is set by the signal-side PMOS output
 * conductance and drain junctions, which move the anode against the
 * sensor's 307 pF.
-
 *
 * Each load is split at a tap (trimp, trimn) for the trim DAC, 0.18 of the
 * way down from vdd. The DAC's current then moves the stage input as an
 * offset ahead of the first stage does, so both see the same gain at every
-* temperature; into the first stage's own loads it missed that stage's gm,
+* temperature. Into the first stage's own loads it missed that stage's gm,
 * and a code found at -20 C drifted by about 12 % of the untrimmed offset at
-* 85 C. The tap's 295 ohm gives the same LSB as before.
+* 85 C. The tap's 295 ohm gives an LSB of about 5 mV at the outputs at tt.
 
 .subckt ennlux_rcg vdd vss in sigp sign trimp trimn vbn gsig_a gsig_b gdum_a gdum_b
 

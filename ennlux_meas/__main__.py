@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from ennlux_meas import ac, pulse, search, trim as trim_figures
+from ennlux_meas import ac, pulse, search, symmetry as symmetry_figures, trim as trim_figures
 from ennlux_meas.io import MeasurementError, print_figure, read_wrdata
 
 # ---------------------------------------------------------------------------
@@ -249,6 +249,21 @@ def dark(folder, train=DARK_TRAIN):
     print_figure("smallest_pulse_mv", 1e3 * min(rises))
 
 
+def symmetry(folder):
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise MeasurementError("SIGNOFF_NETLIST is not set")
+    path = Path(netlist)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    totals = symmetry_figures.net_capacitance(path.read_text(), symmetry_figures.CELL)
+    pairs, worst = symmetry_figures.pair_figures(totals)
+    for name, (positive, negative) in pairs.items():
+        print_figure(f"{name}_p_ff", positive)
+        print_figure(f"{name}_n_ff", negative)
+    print_figure("cap_diff_ff", worst)
+
+
 BENCHES = {
     "spe":      spe,
     "cascade":  cascade,
@@ -260,6 +275,7 @@ BENCHES = {
     "trim":     trim,
     "channel":  channel,
     "dark":     dark,
+    "symmetry": symmetry,
 }
 
 

@@ -34,6 +34,15 @@ KIT_GDS  = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 INVERTER = "sky130_fd_sc_hd__inv_1"
 TAPCELL  = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
+# The drivers' ground is dvss and the substrate is avss, so the tap cell's
+# substrate tap is left out and only its well tap is drawn.
+SUBSTRATE_TAP = [
+    ((65, 44), (0.145, 0.32, 0.315, 0.845)),
+    ((94, 20), (0.0, 0.19, 0.46, 0.975)),
+    ((67, 20), (0.085, 0.0, 0.375, 0.81)),
+    ((66, 44), (0.145, 0.555, 0.315, 0.725)),
+]
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -243,6 +252,24 @@ def resistor(canvas, x, y, width, length, metal=True):
     return (x + width / 2, y + head / 2), (x + width / 2, y1 - head / 2)
 
 
+def well_tap(layout, top, x, y):
+    """The kit's tap cell without its substrate tap, drawn flat and flipped."""
+    kit = db.Layout()
+    kit.read(os.path.expandvars(KIT_GDS))
+    cell = kit.cell(TAPCELL)
+    trans = db.DCplxTrans(1.0, 0.0, True, x, y)
+    skipped = {(layer, db.DBox(*box)) for layer, box in SUBSTRATE_TAP}
+    for index in kit.layer_indexes():
+        info = kit.get_info(index)
+        for shape in cell.shapes(index).each():
+            if shape.is_text() or info.datatype in (5, 16, 59) or (info.layer, info.datatype) == (83, 44):
+                continue
+            if ((info.layer, info.datatype), shape.dbbox()) in skipped:
+                continue
+            target = top.layout().layer(info.layer, info.datatype)
+            top.shapes(target).insert(shape.dpolygon.transformed(trans))
+
+
 def place_kit_cell(layout, top, name, x, y, mirror=False):
     kit = db.Layout()
     kit.read(os.path.expandvars(KIT_GDS))
@@ -316,8 +343,8 @@ def stage(canvas, origin):
     left = origin - SOURCE_WIRE
     right = origin + STAGE_WIDTH + SOURCE_WIRE
     tail_tracks = Channel(1.92, ["srcp", "srcn"])
-    mid_tracks = Channel(14.92, ["srcn", "srcp"])
-    pair_tracks = Channel(23.26, ["outp", "outn", "srcn", "srcp"])
+    mid_tracks = Channel(14.30, ["srcp", "srcn"])
+    pair_tracks = Channel(23.26, ["outp", "srcp", "srcn", "outn"])
     source_x = {"srcp": left, "srcn": right}
 
     # tails, common centroid in finger pairs
@@ -412,17 +439,19 @@ def stage(canvas, origin):
 BITS        = ["0", "1", "2", "3", "4", "5", "h"]
 ARRAY_BITS  = BITS[:-1]       # the shift source is drawn below the array
 SWITCH_W    = {"0": 0.42, "1": 0.42, "2": 0.84, "3": 0.84, "4": 1.68, "5": 1.68, "h": 0.42}
-DRIVER_ROW  = 0.4             # inverters flipped onto the vss rail
+DRIVER_ROW  = -0.6            # inverters flipped, their dvss rail below the avss rail
 PIN_Y       = DRIVER_ROW - 1.19
 VPWR_Y      = DRIVER_ROW - 2.72
-SWITCH_TOP  = -3.9
+SWITCH_TOP  = -4.9
+SWITCH_Y    = -7.3            # top switch track
+BIT_Y       = -14.84          # top bit track
 GROUP_PITCH = 3.22            # two inverters and a tap cell
 
 ARRAY_X0    = 12.0
 CELL_PITCH  = 11.51           # two units sharing a source
 ARRAY_COLS  = 9
 ARRAY_ROWS  = 4
-ARRAY_TOP   = -17.2
+ARRAY_TOP   = -19.44
 
 
 def unit_map():
@@ -488,20 +517,21 @@ def shift_source(canvas, rail_bottom, unith_x, unith_top, vbn_x, vbn_top):
     return device.bar[1] - 0.4
 
 
-def dac(canvas, layout, top, group_x0, link_p, link_n, vbn_x, vss_x, vdd_x):
-    switch_tracks = Channel(-6.3, ["ioutp", "ioutn", "vdd"] + [f"unit{b}" for b in BITS])
-    bit_tracks = Channel(-12.6, [f"d{b}" for b in BITS[:6]] + ["done"])
+def dac(canvas, layout, top, group_x0, vbn_x, vss_x, vdd_x):
+    # two empty slots hold the unit tracks off ioutn, which ioutp has no neighbour to match
+    switch_tracks = Channel(SWITCH_Y, ["ioutp", "ioutn", "spare", "spare2", "vdd"] + [f"unit{b}" for b in BITS])
+    bit_tracks = Channel(BIT_Y, [f"d{b}" for b in BITS[:6]] + ["done"])
     unit_x = {f"unit{b}": ARRAY_X0 - 1.0 - index * 1.0 for index, b in enumerate(BITS)}
     array_x = {f"unit{b}": unit_x[f"unit{b}"] for b in ARRAY_BITS}
     inputs = {}
 
     # bit drivers and steering switches, one group a bit
-    place_kit_cell(layout, top, TAPCELL, group_x0, DRIVER_ROW, mirror=True)
+    well_tap(layout, top, group_x0, DRIVER_ROW)
     for index, bit in enumerate(BITS):
         gx = group_x0 + 0.46 + index * GROUP_PITCH
         place_kit_cell(layout, top, INVERTER, gx, DRIVER_ROW, mirror=True)
         place_kit_cell(layout, top, INVERTER, gx + 1.38, DRIVER_ROW, mirror=True)
-        place_kit_cell(layout, top, TAPCELL, gx + 2.76, DRIVER_ROW, mirror=True)
+        well_tap(layout, top, gx + 2.76, DRIVER_ROW)
         data = f"d{bit}" if bit != "h" else "done"
 
         mcon(canvas, gx + 0.445, PIN_Y, li=False)
@@ -527,17 +557,18 @@ def dac(canvas, layout, top, group_x0, link_p, link_n, vbn_x, vss_x, vdd_x):
             stub(canvas, sx, SWITCH_TOP - width / 2, switch_tracks.y[net])
     group_x1 = group_x0 + 0.46 + len(BITS) * GROUP_PITCH
 
-    # supply of the drivers and the done switch
-    hwire(canvas, MET1, group_x1 - 0.2, vdd_x + 0.3, VPWR_Y, 0.48)
-    stack(canvas, vdd_x, VPWR_Y, MET3)
+    # substrate tap for the switches, which have no tap cell beside them
+    ptap(canvas, group_x0, ARRAY_TOP + 0.2, group_x1, ARRAY_TOP + 0.6, metal=False)
+
+    # the drivers' rails, and the done switch's dump to avdd
+    hwire(canvas, MET1, group_x0, group_x1, VPWR_Y, 0.48)
+    hwire(canvas, MET1, group_x0, group_x1, DRIVER_ROW, 0.48)
     switch_tracks.track(canvas, "vdd", group_x1 - 1.0, vdd_x + 0.25)
     via2(canvas, vdd_x, switch_tracks.y["vdd"])
 
-    # switch tracks to the stage 1 outputs and the unit wires
-    switch_tracks.track(canvas, "ioutp", link_p - 0.25, group_x1)
-    switch_tracks.track(canvas, "ioutn", link_n - 0.25, group_x1)
-    via2(canvas, link_p, switch_tracks.y["ioutp"])
-    via2(canvas, link_n, switch_tracks.y["ioutn"])
+    # switch tracks out to the trim ports, and to the unit wires
+    for net in ("ioutp", "ioutn"):
+        switch_tracks.track(canvas, net, CORE_X0, group_x1)
     for net, x in unit_x.items():
         switch_tracks.track(canvas, net, x - 0.25, group_x1)
         via2(canvas, x, switch_tracks.y[net])
@@ -604,6 +635,7 @@ def dac(canvas, layout, top, group_x0, link_p, link_n, vbn_x, vss_x, vdd_x):
     y = shift_source(canvas, rail_bottom, unit_x["unith"], switch_tracks.y["unith"], vbn_x, last_bar)
     return {
         "bit_tracks": bit_tracks,
+        "trim": {"trimp": switch_tracks.y["ioutp"], "trimn": switch_tracks.y["ioutn"]},
         "inputs": inputs,
         "vbn_low": last_bar,
         "vss_low": lowest_rail,
@@ -616,8 +648,8 @@ def dac(canvas, layout, top, group_x0, link_p, link_n, vbn_x, vss_x, vdd_x):
 # Core
 # ---------------------------------------------------------------------------
 CORE_X0 = -4.0
-PORTS   = ["vdd", "vss", "sigp", "sign", "vctrl", "vbn", "d0", "d1", "d2", "d3", "d4", "d5",
-           "done", "outp", "outn"]
+PORTS   = ["avdd", "avss", "dvdd", "dvss", "sigp", "sign", "trimp", "trimn", "vctrl", "vbn",
+           "d0", "d1", "d2", "d3", "d4", "d5", "done", "outp", "outn"]
 
 
 def core(path):
@@ -652,8 +684,6 @@ def core(path):
             nxt = stages[index + 1]
             for side, out, inp in (("p", "outp", "inp"), ("n", "outn", "inn")):
                 low = nxt["inputs"][inp]
-                if index == 0:
-                    low = -6.3 if side == "p" else -6.92
                 via2(canvas, link[side], info["outputs"][out])
                 via2(canvas, link[side], nxt["inputs"][inp])
                 vwire(canvas, MET3, link[side], low, info["outputs"][out], 0.5)
@@ -661,10 +691,8 @@ def core(path):
 
     # rails and gate straps across the core
     group_x0 = links[0]["n"] + 0.93
-    ptap_gap = (group_x0 - 0.8, group_x0 + 0.46 + 7 * GROUP_PITCH + 0.8)
     hwire(canvas, MET1, CORE_X0, core_x1, sum(VSS_RAIL) / 2, VSS_RAIL[1] - VSS_RAIL[0])
-    ptap(canvas, CORE_X0 + 0.5, 0.2, ptap_gap[0], 0.61)
-    ptap(canvas, ptap_gap[1], 0.2, core_x1 - 0.5, 0.61)
+    ptap(canvas, CORE_X0 + 0.5, 0.2, core_x1 - 0.5, 0.61)
     hwire(canvas, MET1, CORE_X0, core_x1, sum(VDD_RAIL) / 2, VDD_RAIL[1] - VDD_RAIL[0])
     hwire(canvas, MET1, CORE_X0, core_x1, vbn_y, 0.33)
     hwire(canvas, MET1, CORE_X0, core_x1, VCTRL_Y, 0.33)
@@ -672,9 +700,9 @@ def core(path):
     # trim DAC below the stages
     vdd_x = group_x0 + 0.46 + 7 * GROUP_PITCH + 0.8
     vss_x = ARRAY_X0 + ARRAY_COLS * CELL_PITCH + 1.0
-    trim = dac(canvas, layout, top, group_x0, links[0]["p"], links[0]["n"], vbn_x, vss_x, vdd_x)
+    trim = dac(canvas, layout, top, group_x0, vbn_x, vss_x, vdd_x)
     stack(canvas, vdd_x, sum(VDD_RAIL) / 2, MET3)
-    vwire(canvas, MET3, vdd_x, -6.3 - 2 * TRACK, sum(VDD_RAIL) / 2, 0.5)
+    vwire(canvas, MET3, vdd_x, SWITCH_Y - 4 * TRACK, sum(VDD_RAIL) / 2, 0.5)
     stack(canvas, vbn_x, vbn_y, MET3)
     vwire(canvas, MET3, vbn_x, trim["vbn_low"], vbn_y, 0.5)
     via1(canvas, vss_x, sum(VSS_RAIL) / 2)
@@ -683,8 +711,12 @@ def core(path):
         trim["bit_tracks"].track(canvas, net, CORE_X0, x + 0.25)
 
     # port labels
-    canvas.label(MET1, "vdd", CORE_X0 + 0.3, sum(VDD_RAIL) / 2)
-    canvas.label(MET1, "vss", CORE_X0 + 0.3, sum(VSS_RAIL) / 2)
+    canvas.label(MET1, "avdd", CORE_X0 + 0.3, sum(VDD_RAIL) / 2)
+    canvas.label(MET1, "avss", CORE_X0 + 0.3, sum(VSS_RAIL) / 2)
+    canvas.label(MET1, "dvdd", group_x0 + 0.3, VPWR_Y)
+    canvas.label(MET1, "dvss", group_x0 + 0.3, DRIVER_ROW)
+    for net, y in trim["trim"].items():
+        canvas.label(MET2, net, CORE_X0 + 0.3, y)
     canvas.label(MET2, "sigp", CORE_X0 + 0.3, stages[0]["inputs"]["inp"])
     canvas.label(MET2, "sign", CORE_X0 + 0.3, stages[0]["inputs"]["inn"])
     canvas.label(MET1, "vctrl", CORE_X0 + 0.3, VCTRL_Y)
