@@ -297,6 +297,27 @@ wrote, run by hand with ngspice.
    shift source's net, which no unit used, until the source's met3 wire was
    run straight to its switch track. The core is now 97.5 um high.
 
+6.6 Unequal capacitance on the differential nets
+   The extraction gave s1p 33.1 fF against s1n 37.0 fF, s2p 22.2 fF against
+   s2n 24.9 fF and srcp 39.7 fF against srcn 44.9 fF, although the links
+   are drawn at equal lengths. Most of it was the order of the met2 tracks
+   under the loads (outp, outn, srcn, srcp), which put outn beside srcn and
+   outp beside nothing, about 2.5 fF. The DAC's output tracks added 11 fF to
+   s1p and 14 fF to s1n at unequal lengths, and the unit tracks ran beside
+   ioutn only. The tracks under
+   the loads are now ordered outp, srcp, srcn, outn, the middle tracks sit
+   one pitch lower with srcp nearer the inputs, the DAC feeds the buffer's
+   taps instead of stage 1, and two empty slots keep the unit tracks off
+   ioutn. The largest difference is 1.0 fF (trimp against trimn), and 0.66 fF
+   on the signal path (symmetry bench of signoff/core.toml).
+
+6.7 N-diffusion too far from a substrate tap
+   With the drivers on dvss, the kit tap cells between them would have
+   tied dvss to the substrate, which is avss, so only their well taps are
+   drawn. Magic then reported LU.2 (N-diffusion further than 15 um from a
+   P-tap) on bit 3's steering switch. A substrate tap strip now runs under
+   the switch tracks, above the unit array.
+
 7. Model
 --------
 
