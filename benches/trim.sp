@@ -2,7 +2,8 @@ ennlux trim: offset search with seeded noise, comparator trip point and forced c
 * ---------------------------------------------------------------------------
 * trim.sp : search with noise, trip point and forced codes
 * ---------------------------------------------------------------------------
-* Run by trim.py, which sets noise_sigma from trim_noise.sp first.
+* Run by trim.py, which sets noise_sigma from trim_noise.sp and writes the
+* seeded noise sequence (trim_sequence.spice) first.
 
 * ---------------------------------------------------------------------------
 * include
@@ -56,6 +57,9 @@ bci5    ci5     0       v = v(sel) * v(cf5) + (1 - v(sel)) * v(d5)
 
 * trip sweep, about +-20 mV at the outputs
 itrip   in      0       pwl(0 0 2.09u 0 2.10u 1.2u 5.06u -1.2u 5.07u 0)
+
+* noise sequence on nseq, held values scaled to the target in each window
+.include trim_sequence.spice
 
 * ---------------------------------------------------------------------------
 * logic

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from ennlux_meas import ac, pulse, search, trim as trim_figures
-from ennlux_meas.io import MeasurementError, print_figure, read_wrdata
+from ennlux_meas.io import MeasurementError, finite, print_figure, read_wrdata
 
 # ---------------------------------------------------------------------------
 # Timing of the decks
@@ -35,8 +35,10 @@ TRIM_FORCED      = 5.08e-6
 TRIM_SLOT        = 20e-9
 DECISION_DELAY   = 10e-9
 
-# noise is checked while the logic waits at code 32 with the comparator idle
+# noise is checked while the logic waits at code 32 with the comparator idle,
+# and the search runs from its first trial code to its last decision
 TRIM_QUIET       = (0.30e-6, 0.82e-6)
+TRIM_SEARCH      = (0.84e-6, 2.04e-6)
 
 # The comparator's kickback rings on the outputs for about 10 ns after each
 # firing and its reset, so outputs are read just before a firing, where the
@@ -133,17 +135,30 @@ def bit_names():
     return [f"d{bit}" for bit in range(search.BITS)]
 
 
+def search_temperature():
+    """The corner's temperature, at which the search runs."""
+    text = os.environ.get("SIGNOFF_TEMP")
+    if not text:
+        raise MeasurementError("SIGNOFF_TEMP is not set")
+    return finite(text, "SIGNOFF_TEMP")
+
+
+def trim_record(folder):
+    """The search deck's table, its code at every point and the searched code."""
+    names = ["time", "vdiff", "vfilt", "supply", "comp"] + bit_names()
+    data = read_wrdata(folder / "trim.txt", names)
+    code = search.codes(data["supply"], [data[name] for name in bit_names()])
+    return data, code, search.code_at(data["time"], code, TRIM_DONE)
+
+
 def trim(folder):
     spectrum = read_wrdata(folder / "trim_noise.txt", ["frequency", "output", "input"])
     target, sigma = trim_figures.injection_sigma(
         spectrum["frequency"], spectrum["output"], spectrum["input"], trim_figures.NOISE_HOLD)
 
-    names = ["time", "vdiff", "vfilt", "supply", "comp"] + bit_names()
-    data = read_wrdata(folder / "trim.txt", names)
+    data, code, searched = trim_record(folder)
     time, supply = data["time"], data["supply"]
     injected = trim_figures.window_rms(time, data["vfilt"], *TRIM_QUIET)
-    code = search.codes(supply, [data[name] for name in bit_names()])
-    searched = search.code_at(time, code, TRIM_DONE)
 
     # forced codes, each read just before the next is applied
     outputs = {}
@@ -166,6 +181,13 @@ def trim(folder):
             f"{error}; the sweep spans {min(values):.1f} to {max(values):.1f} mV around searched "
             f"code {searched}, so the search missed the trip point by more than that") from None
 
+    # searched code at the ends of the temperature range
+    table = read_wrdata(folder / "trim_drift.txt", ["temperature", "vdiff"])
+    readings = [(temperature, 1e3 * vdiff)
+                for temperature, vdiff in zip(table["temperature"], table["vdiff"])]
+    own = search_temperature()
+    drift = trim_figures.drift(readings, own, outputs[searched])
+
     result = trim_figures.figures(outputs, trip_mv, searched)
     changes = search.change_times(time, code)
     print_figure("searched_code", searched)
@@ -186,7 +208,15 @@ def trim(folder):
     # .noise estimate at the filtered inputs and what the injection gave there
     print_figure("noise_rms_mv", 1e3 * target)
     print_figure("noise_injected_mv", 1e3 * injected)
+    print_figure("noise_ratio", injected / target)
     print_figure("noise_sigma_ua", 1e6 * sigma)
+
+    # drift deck's output at each temperature, the search's own first
+    print_figure("drift_offset_mv", drift["drift_offset_mv"])
+    print_figure("drift_check_mv", drift["check_mv"])
+    names = {trim_figures.COLD: "drift_cold_mv", trim_figures.HOT: "drift_hot_mv", own: "drift_search_mv"}
+    for temperature in trim_figures.drift_temperatures(own):
+        print_figure(names[temperature], drift["offsets"][temperature])
 
 
 def channel(folder):

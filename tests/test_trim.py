@@ -14,6 +14,11 @@ PERIOD = 20e-9
 START  = 845.2e-9
 
 
+@pytest.fixture(autouse=True)
+def corner_temperature(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+
+
 def outputs(offset_mv, codes=range(64)):
     """Ideal DAC: the output falls 1 LSB a code and is offset_mv at mid-scale."""
     return [(code, offset_mv - (code - 31.5) * LSB) for code in codes]
@@ -147,6 +152,172 @@ def test_window_rms_garbled_fails(value, window):
 
 
 # ---------------------------------------------------------------------------
+# seeded noise sequence
+# ---------------------------------------------------------------------------
+HOLD   = 2e-9
+DELAY  = 0.3e-9
+STEP   = 0.1e-9
+QUIET  = (0.30e-6, 0.82e-6)
+SEARCH = (0.84e-6, 2.04e-6)
+COUNT  = 1030
+
+
+def square(period_holds, quiet_amplitude, search_amplitude):
+    """Held square wave, period_holds values a period, at one amplitude
+    before the split between the windows and another after it."""
+    phase = (np.arange(COUNT) // (period_holds // 2)) % 2
+    early = DELAY + HOLD * np.arange(COUNT) < (QUIET[1] + SEARCH[0]) / 2
+    return (1 - 2 * phase) * np.where(early, quiet_amplitude, search_amplitude)
+
+
+def test_held_values_change_on_their_own_grid_points():
+    time, value = trim.held([1.0, -2.0, 3.0], HOLD, DELAY, STEP, 10e-9)
+    assert time[1] - time[0] == pytest.approx(STEP)
+    assert value[time < 0.29e-9].tolist() == [0.0, 0.0, 0.0]
+    assert value[3] == 1.0 and value[22] == 1.0 and value[23] == -2.0
+    assert value[43] == 3.0 and value[62] == 3.0 and value[63] == 0.0
+
+
+def test_minimum_phase_single_pole_gives_its_step_response():
+    # a single pole is minimum phase, so its step response must come back
+    tau = 2e-9
+    gain = single_pole(50.0, 1 / (2 * math.pi * tau))
+    response = trim.minimum_phase(FREQUENCY, gain, STEP)
+    step = np.cumsum(response)[:200]
+    time = STEP * np.arange(1, 201)
+    assert np.abs(response[-1000:]).max() < 1e-6 * response.max()
+    assert step == pytest.approx(50.0 * (1 - np.exp(-time / tau)), abs=0.5)
+
+
+def test_scales_of_a_flat_gain_are_the_target_over_each_amplitude():
+    # no memory, so a +-1 and +-2 square wave give rms 1 and 2 in whole periods
+    response = trim.minimum_phase(FREQUENCY, np.full(FREQUENCY.size, 200.0), STEP)
+    quiet, search = trim.sequence_scales(square(20, 1.0, 2.0), HOLD, DELAY, response, STEP, 1e-3,
+                                         QUIET, SEARCH)
+    assert quiet == pytest.approx(1e-3 / 200.0, rel=1e-3)
+    assert search == pytest.approx(1e-3 / 400.0, rel=1e-3)
+
+
+def test_scales_through_a_pole_follow_the_edges():
+    # A square wave of half-period h through a pole of tau reaches a mean
+    # square of 1 - 2 tau / h in steady state, so 0.8 at h = 10 tau.
+    tau = 2e-9
+    response = trim.minimum_phase(FREQUENCY, single_pole(200.0, 1 / (2 * math.pi * tau)), STEP)
+    quiet, search = trim.sequence_scales(square(20, 2.0, 1.0), HOLD, DELAY, response, STEP, 1e-3,
+                                         QUIET, SEARCH)
+    mean_square = 1 - 4 * 0.1 * (1 - math.exp(-10)) + 2 * 0.1 * (1 - math.exp(-20))
+    assert quiet == pytest.approx(1e-3 / (400.0 * math.sqrt(mean_square)), rel=0.01)
+    assert search == pytest.approx(1e-3 / (200.0 * math.sqrt(mean_square)), rel=0.01)
+
+
+def test_gaussian_sequence_scaled_meets_the_target_in_both_windows():
+    tau = 8e-9
+    response = trim.minimum_phase(FREQUENCY, single_pole(200.0, 1 / (2 * math.pi * tau)), STEP)
+    values = 20e-6 * np.random.default_rng(5).standard_normal(COUNT)
+    quiet, search = trim.sequence_scales(values, HOLD, DELAY, response, STEP, 1.6e-3, QUIET, SEARCH)
+    early = trim.before_split(COUNT, HOLD, DELAY, QUIET, SEARCH)
+    time, value = trim.held(values * np.where(early, quiet, search), HOLD, DELAY, STEP, SEARCH[1])
+    output = trim.filtered(time, value, response)
+    assert trim.window_rms(time, output, *QUIET) == pytest.approx(1.6e-3, rel=1e-6)
+    assert trim.window_rms(time, output, *SEARCH) == pytest.approx(1.6e-3, rel=1e-6)
+
+
+def test_before_split_is_halfway_between_the_windows():
+    early = trim.before_split(COUNT, HOLD, DELAY, QUIET, SEARCH)
+    starts = DELAY + HOLD * np.arange(COUNT)
+    assert starts[early].max() < 0.83e-6 <= starts[~early].min()
+
+
+@pytest.mark.parametrize("values, response, windows", [
+    ([], [200.0], (QUIET, SEARCH)),
+    ([[1.0, 2.0]] * COUNT, [200.0], (QUIET, SEARCH)),
+    ([1.0] * COUNT, [], (QUIET, SEARCH)),
+    ([1.0] * 100, [200.0], (QUIET, SEARCH)),
+    ([1.0] * (COUNT - 1) + [math.nan], [200.0], (QUIET, SEARCH)),
+    (["x"] * COUNT, [200.0], (QUIET, SEARCH)),
+    ([1.0] * COUNT, [200.0], (SEARCH, QUIET)),
+    ([1.0] * COUNT, [200.0], (QUIET, (0.84e-6,))),
+    ([1.0] * COUNT, [200.0], (QUIET, (2.04e-6, 0.84e-6))),
+])
+def test_sequence_scales_wrong_or_empty_input_fails(values, response, windows):
+    with pytest.raises(MeasurementError):
+        trim.sequence_scales(values, HOLD, DELAY, response, STEP, 1e-3, *windows)
+
+
+@pytest.mark.parametrize("frequency, gain, step", [
+    (FREQUENCY, np.ones(FREQUENCY.size - 1), STEP),
+    (FREQUENCY[::-1], np.ones(FREQUENCY.size), STEP),
+    (FREQUENCY, np.zeros(FREQUENCY.size), STEP),
+    (FREQUENCY, np.ones(FREQUENCY.size), 0.0),
+    ([], [], STEP),
+])
+def test_minimum_phase_garbled_fails(frequency, gain, step):
+    with pytest.raises(MeasurementError):
+        trim.minimum_phase(frequency, gain, step)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: trim.held([], HOLD, DELAY, STEP, 1e-6),
+    lambda: trim.held([1.0], 0.0, DELAY, STEP, 1e-6),
+    lambda: trim.filtered([0.0, 1.0, 2.0], [1.0, 2.0], [1.0]),
+    lambda: trim.before_split(0, HOLD, DELAY, QUIET, SEARCH),
+])
+def test_sequence_helpers_wrong_lengths_fail(call):
+    with pytest.raises(MeasurementError):
+        call()
+
+
+# ---------------------------------------------------------------------------
+# drift of the searched code
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("search, temperatures", [
+    (27, [27.0, -20.0, 85.0]),
+    (-20, [-20.0, 85.0]),
+    (85, [85.0, -20.0]),
+])
+def test_drift_temperatures_take_the_other_ends(search, temperatures):
+    assert trim.drift_temperatures(search) == temperatures
+
+
+def test_drift_known_answer_keeps_signs():
+    result = trim.drift([(27, 2.6), (-20, -7.5), (85, 4.0)], 27, 2.4)
+    assert result["offsets"] == {27.0: 2.6, -20.0: -7.5, 85.0: 4.0}
+    assert result["check_mv"] == pytest.approx(0.2)
+    assert result["drift_offset_mv"] == pytest.approx(7.5)
+
+
+@pytest.mark.parametrize("cold, hot, worst", [(-7.5, 4.0, 7.5), (4.0, -7.5, 7.5), (3.0, 9.0, 9.0)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_worst_of_either_end_in_either_order(cold, hot, worst, order):
+    readings = [(27, 2.5), (-20, cold), (85, hot)][::order]
+    assert trim.drift(readings, 27, 2.5)["drift_offset_mv"] == pytest.approx(worst)
+
+
+def test_drift_ignores_the_search_temperature_for_the_worst():
+    # an offset at the search's own temperature is the search's, not drift
+    result = trim.drift([(-20, 12.0), (85, -3.0)], -20, 12.0)
+    assert result["drift_offset_mv"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("readings, forced", [
+    ([(27, -2.6), (-20, -7.5), (85, 4.0)], 2.6),
+    ([(27, 2.6), (-20, -7.5), (85, 4.0)], 3.2),
+    ([(27, 2.6), (-20, -7.5)], 2.6),
+    ([(-20, -7.5), (85, 4.0)], 2.6),
+    ([(27, 2.6), (-20, -7.5), (85, 4.0), (85, 4.5)], 2.6),
+    ([(27, 2.6), (-20, -7.5), (85, 4.0), (0, 1.0)], 2.6),
+    ([(27, 2.6), (-20, math.nan), (85, 4.0)], 2.6),
+    ([(27, 2.6), (-20, "x"), (85, 4.0)], 2.6),
+    ([(27, 2.6), (-20,), (85, 4.0)], 2.6),
+    ([], 2.6),
+    (None, 2.6),
+])
+def test_drift_check_missing_or_garbled_fails(readings, forced):
+    with pytest.raises(MeasurementError):
+        trim.drift(readings, 27, forced)
+
+
+# ---------------------------------------------------------------------------
 # whole trim record
 # ---------------------------------------------------------------------------
 SUPPLY    = 1.8
@@ -162,10 +333,19 @@ def forced_mv(code):
     return 30.0 - (code - 31.5) * LSB
 
 
+# drift deck: 0.2 mV off the forced code at 27 C, then each end of the range
+DRIFT_MV = {-20.0: -8.0, 85.0: 6.0}
+
+
+def write_drift_table(folder, rows):
+    lines = ["avdd_s temperature vdiff"] + [f"1.8 {t:.9e} {mv * 1e-3:.9e}" for t, mv in rows]
+    (folder / "trim_drift.txt").write_text("\n".join(lines) + "\n")
+
+
 def write_trim_record(folder, searched=SEARCHED, dip_mv=-5.0, trip_mv=TRIP_MV):
     """A trim run as the bench times it, with the comparator's kickback
     ringing for 10 to 20 ns after every sweep firing, and each forced code
-    overshooting for its first 10 ns."""
+    overshooting for its first 10 ns, then the drift deck's table."""
     time = np.arange(0, 6.37e-6, 0.5e-9)
     code = np.full(time.size, 32)
     code[time >= 0.84e-6 + 50 * PERIOD] = searched
@@ -201,7 +381,7 @@ def write_trim_record(folder, searched=SEARCHED, dip_mv=-5.0, trip_mv=TRIP_MV):
     spectrum = np.column_stack([FREQUENCY, output, np.full(FREQUENCY.size, density)])
     np.savetxt(folder / "trim_noise.txt", spectrum, fmt="%.9g", header="frequency output input",
                comments="")
-
+    write_drift_table(folder, [(27.0, forced_mv(searched) + 0.2), *DRIFT_MV.items()])
 
 
 def run_trim(folder, capsys):
@@ -225,6 +405,49 @@ def test_trim_record_reads_forced_codes_clear_of_the_kickback(tmp_path, capsys):
     assert figures["noise_rms_mv"] == pytest.approx(
         3e-9 * 200.0 * math.sqrt(math.pi / 2 * 13e6), rel=0.01)
     assert figures["noise_sigma_ua"] == pytest.approx(3e-6 / math.sqrt(2 * trim.NOISE_HOLD), rel=0.04)
+    assert figures["noise_ratio"] == pytest.approx(
+        figures["noise_injected_mv"] / figures["noise_rms_mv"], rel=1e-5)
+    assert figures["drift_offset_mv"] == pytest.approx(8.0, abs=1e-6)
+    assert figures["drift_check_mv"] == pytest.approx(0.2, abs=0.01)
+    assert figures["drift_search_mv"] == pytest.approx(forced_mv(SEARCHED) + 0.2, abs=1e-6)
+    assert figures["drift_cold_mv"] == pytest.approx(-8.0, abs=1e-6)
+    assert figures["drift_hot_mv"] == pytest.approx(6.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("temperature, other, name", [
+    ("-20", 85.0, "drift_hot_mv"),
+    ("85", -20.0, "drift_cold_mv"),
+])
+def test_trim_record_drift_at_the_other_end(tmp_path, capsys, monkeypatch, temperature, other, name):
+    write_trim_record(tmp_path)
+    write_drift_table(tmp_path, [(float(temperature), forced_mv(SEARCHED)), (other, DRIFT_MV[other])])
+    monkeypatch.setenv("SIGNOFF_TEMP", temperature)
+    figures = run_trim(tmp_path, capsys)
+    assert figures["drift_search_mv"] == pytest.approx(forced_mv(SEARCHED), abs=1e-6)
+    assert figures[name] == pytest.approx(DRIFT_MV[other], abs=1e-6)
+    assert figures["drift_offset_mv"] == pytest.approx(abs(DRIFT_MV[other]), abs=1e-6)
+    assert len([figure for figure in figures if figure.startswith("drift_")]) == 4
+
+
+def test_trim_record_without_temperature_fails(tmp_path, monkeypatch):
+    from ennlux_meas import __main__ as benches
+    write_trim_record(tmp_path)
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(MeasurementError, match="SIGNOFF_TEMP"):
+        benches.trim(tmp_path)
+
+
+@pytest.mark.parametrize("rows", [
+    [(27.0, -forced_mv(SEARCHED)), (-20.0, -8.0), (85.0, 6.0)],
+    [(27.0, forced_mv(SEARCHED)), (-20.0, -8.0)],
+    [],
+])
+def test_trim_record_drift_check_or_missing_row_fails(tmp_path, rows):
+    from ennlux_meas import __main__ as benches
+    write_trim_record(tmp_path)
+    write_drift_table(tmp_path, rows)
+    with pytest.raises(MeasurementError):
+        benches.trim(tmp_path)
 
 
 @pytest.mark.parametrize("searched, error", [(35, 1), (37, 1), (34, 2)])

@@ -1,10 +1,10 @@
 * ---------------------------------------------------------------------------
 * trim_channel.spice : channel, sensor and noise source of the trim bench
 * ---------------------------------------------------------------------------
-* Both trim decks include this first, so that a mismatch sample draws the
-* same values in the noise run and in the search. Nothing placed after it in
-* a deck may draw mismatch (kit cells and kit devices do).
-* The deck sets noise_sigma (A) and noise_hold (s).
+* Every trim deck includes this first, so that a mismatch sample draws the
+* same values in the noise run, the search and the drift run. Nothing placed
+* before it in a deck may draw mismatch (kit cells and kit devices do).
+* The deck sets noise_sigma (A).
 
 .include $ROOT/benches/lib/sipm.spice
 .include $ROOT/cells/ennlux_channel.spice
@@ -39,11 +39,11 @@ xtest   search_en test_en 0 0 dvdd dvdd comp_en sky130_fd_sc_hd__or2_1
 * noise at the outputs
 * ---------------------------------------------------------------------------
 * Transistors are silent in a transient, so the channel's noise is put back
-* as a differential current into the outputs: a seeded Gaussian sequence,
-* each value held for noise_hold, scaled to noise_sigma and switched off at
-* 2.05 us after the search. iref is the reference for the .noise run, which
-* sizes noise_sigma, and carries no current in the transient.
-vnseq   nseq    0       dc 0 trrandom(2 {noise_hold} 0.3n 1 0)
+* as a differential current into the outputs: noise_sigma times nseq, which
+* is switched off at 2.05 us after the search. The search deck drives nseq
+* with trim.py's seeded sequence, and the other decks leave it at zero. iref
+* is the reference for the .noise run, which sizes noise_sigma, and carries
+* no current in the transient.
 rnseq   nseq    0       1k
 vngate  ngate   0       pwl(0 1 2.05u 1 2.06u 0)
 rngate  ngate   0       1k
