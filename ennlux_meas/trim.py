@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# trim.py : searched code against the comparator's trip point
+# trim.py : searched code, noise sequence and temperature drift
 # ---------------------------------------------------------------------------
 import math
 

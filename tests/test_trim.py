@@ -1,7 +1,9 @@
 # ---------------------------------------------------------------------------
-# test_trim.py : trim figures and search settling
+# test_trim.py : trim figures, noise sequence and drift
 # ---------------------------------------------------------------------------
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -479,3 +481,50 @@ def test_trim_record_without_filter_column_fails(tmp_path):
         "\n".join(" ".join(line.split()[:2] + line.split()[3:]) for line in lines) + "\n")
     with pytest.raises(MeasurementError):
         benches.trim(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# the bench's sequence
+# ---------------------------------------------------------------------------
+spec = importlib.util.spec_from_file_location(
+    "trim_bench", Path(__file__).resolve().parent.parent / "benches" / "trim.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def test_bench_sequence_is_seeded_and_meets_the_target():
+    density = 3e-12
+    output = density * single_pole(200.0, 13e6)
+    spectrum = (FREQUENCY, output, np.full(FREQUENCY.size, density))
+    target, _ = trim.injection_sigma(*spectrum, trim.NOISE_HOLD)
+    sigma, values, _, _ = bench.noise_sequence(4, *spectrum)
+    assert np.array_equal(values, bench.noise_sequence(4, *spectrum)[1])
+    assert not np.allclose(values, bench.noise_sequence(5, *spectrum)[1])
+
+    response = trim.minimum_phase(FREQUENCY, output / density, trim.PREDICT_STEP)
+    time, value = trim.held(sigma * values, trim.NOISE_HOLD, trim.NOISE_DELAY, trim.PREDICT_STEP,
+                            SEARCH[1])
+    predicted = trim.filtered(time, value, response)
+    assert trim.window_rms(time, predicted, *QUIET) == pytest.approx(target, rel=1e-6)
+    assert trim.window_rms(time, predicted, *SEARCH) == pytest.approx(target, rel=1e-6)
+
+
+def test_bench_sequence_file_holds_each_value(tmp_path):
+    bench.write_sequence(tmp_path / "sequence.spice", [0.5, -1.25, 2.0])
+    numbers = [float(word) for line in (tmp_path / "sequence.spice").read_text().splitlines()
+               if line.startswith("+ ") and line != "+ )" for word in line.split()[1:]]
+    time, value = np.array(numbers[0::2]), np.array(numbers[1::2])
+    middle = DELAY + HOLD * (np.arange(3) + 0.5)
+    assert np.all(np.diff(time) > 0)
+    assert np.interp(middle, time, value).tolist() == [0.5, -1.25, 2.0]
+    assert value[0] == value[-1] == 0.0 and time[-1] < DELAY + 3 * HOLD + 0.1e-9
+
+
+@pytest.mark.parametrize("seed", [None, "", "1.5", "x"])
+def test_bench_seed_missing_or_garbled_fails(monkeypatch, seed):
+    if seed is None:
+        monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+    with pytest.raises(MeasurementError):
+        bench.sample_seed()
