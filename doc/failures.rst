@@ -207,7 +207,8 @@ wrote, run by hand with ngspice.
    A .noise run in the trim deck spent the Icarus model ("has already run
    and can not be reused"), and the transient stopped at the first clock
    edge. The trim bench is now a script that runs the .noise deck and the
-   search deck as two ngspice processes on the same mismatch sample.
+   search deck as two ngspice processes on the same mismatch sample (a
+   third now reads the searched code at other temperatures, 9.2).
 
 4.7 Timestep too small at the first clock edge
    Noise steps of 2 ns starting at t = 0 met the clock's edges and stopped
@@ -355,3 +356,49 @@ wrote, run by hand with ngspice.
    raced the design's own first evaluation and counted 8 unknown bits. The
    sampling grid is offset by half a step, and the samples at every clock
    edge are kept.
+
+
+9. Supplies, clock and temperature
+----------------------------------
+
+9.1 Clock spur through chip ground
+   CLOCK_SPUR_TEXT
+
+9.2 Trimmed offset drifting with temperature
+   A code searched at -20 C and read at 85 C on the same ss sample left the
+   output offset about 12 % of the untrimmed offset away, against its sign
+   (-5.5 to +8.1 mV for untrimmed offsets of -54 to 64 mV). The DAC fed the
+   first stage's loads, so its correction was a current times a load, while
+   the offsets ahead of it pass through the first stage's gm times that
+   load, which falls with heat. The DAC now feeds taps at 0.18 of the
+   buffer's loads (295 ohm of 1.6 kohm), so the correction enters ahead of
+   the first stage and sees the gain that the buffer's and the first pair's
+   offsets see. In a scratch run of 12 ss samples on the schematic the
+   worst offset at 85 C after a search at -20 C fell from 17.5 mV to
+   9.6 mV. The LSB at tt is 5.2 mV instead of 6.4 mV. The trim bench now
+   reads the searched code at the other end of the range (trim_drift).
+
+9.3 Injected noise off its target
+   The trim bench's seeded noise measured 1.36 against 1.66 mV rms and 1.49
+   against 1.70 mV in two tt samples. A sequence held for 2 ns and filtered
+   by the comparator's 15 ns input filter has only about 17 independent
+   values in the 0.52 us window where it is measured, so its rms scatters
+   by about 12 %. The sequence is now drawn in the bench script from the
+   sample's seed, passed through a minimum-phase response of the gain that
+   ``.noise`` gives, and scaled so that its predicted rms meets the target
+   in the quiet window and in the search's window separately. Injected
+   over target was 1.004 to 1.010 in six schematic samples at tt, ss_cold
+   and ss_hot, and the search_noise row holds it between 0.9 and 1.1.
+
+9.4 Trim bench's trip sweep without a clock
+   Once the clock was gated at its pin, the trim bench's comparator
+   firings after the search found no clock edge, because done was high and
+   load low. The bench now raises load after the search with code_in fed
+   back from the code, which keeps the clock running and the code in place,
+   and switches code_in to the forced codes afterwards.
+
+9.5 make channel on a fresh clone
+   On a fresh clone ``make channel`` built the logic only, and signoff
+   stopped because the core's GDS was missing. The target now builds all
+   that the channel bench simulates (logic, DAC check, GDS and model).
+

@@ -35,7 +35,9 @@ HOT          = 85.0
 
 # The drift deck's output at the search's own temperature must repeat the
 # search deck's forced-code output, or the two decks hold different circuits.
-DRIFT_CHECK_MV = 0.5
+# The transient's reading differs by up to about 0.5 mV, while another code
+# or sample is at least 1 LSB (2.2 mV at ff_hot) away.
+DRIFT_CHECK_MV = 1.0
 
 
 def forced_outputs(pairs):
