@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from ennlux_meas import ac, pulse, search, trim as trim_figures
+from ennlux_meas import ac, ground as ground_figures, pulse, search, trim as trim_figures
 from ennlux_meas.io import MeasurementError, print_figure, read_wrdata
 
 # ---------------------------------------------------------------------------
@@ -64,6 +64,15 @@ DARK_SPAN  = 15e-9
 # Every pulse must reach the outputs with at least the specification's 40 mV,
 # or the case has not been run.
 DARK_SEEN_MV = 40.0
+
+# ground: reset released, spur window after done
+GROUND_RELEASE = 0.21e-6
+GROUND_WINDOW  = (2.5e-6, 3.6e-6)
+GROUND_SETTLE  = 0.4e-6
+
+# The edge that sets done precedes it by about 0.3 ns and may still be
+# rising there at a slow corner, so edges are counted from 2 ns after done.
+GROUND_HOLDOFF = 2e-9
 
 
 def run_folder():
@@ -249,6 +258,53 @@ def dark(folder, train=DARK_TRAIN):
     print_figure("smallest_pulse_mv", 1e3 * min(rises))
 
 
+def ground_run(path):
+    """Spur, bounces and clock edges after done from one ground run."""
+    names = ["time", "vdiff", "avss", "dvss", "supply", "done", "clk_logic"] + bit_names()
+    data = read_wrdata(path, names)
+    first = next((index for index, t in enumerate(data["time"]) if t >= GROUND_RELEASE), None)
+    if first is None:
+        raise MeasurementError(f"{path}: the run ends before rst_n is released")
+    data = {name: values[first:] for name, values in data.items()}
+    time = data["time"]
+    start, stop = GROUND_WINDOW
+
+    # search finished and settled ahead of the window
+    done = ground_figures.first_rise(time, data["done"], min(data["supply"]) / 2)
+    code = search.codes(data["supply"], [data[name] for name in bit_names()])
+    last = max([done] + search.change_times(time, code))
+    if last > start - GROUND_SETTLE:
+        raise MeasurementError(
+            f"the code last changes at {last * 1e6:.3f} us, less than "
+            f"{GROUND_SETTLE * 1e6:.1f} us ahead of the window at {start * 1e6:.2f} us")
+
+    low, high = ground_figures.clock_levels(data["supply"])
+    if ground_figures.rising_edges(time, data["clk_logic"], low, high, time[0], done) == 0:
+        raise MeasurementError("clk_logic has no rising edge during the search")
+
+    return {
+        "spur_mv":        1e3 * ground_figures.peak_to_peak(time, data["vdiff"], start, stop),
+        "clock_edges":    ground_figures.rising_edges(
+            time, data["clk_logic"], low, high, done + GROUND_HOLDOFF),
+        "avss_bounce_mv": 1e3 * ground_figures.peak_to_peak(time, data["avss"], start, stop),
+        "dvss_bounce_mv": 1e3 * ground_figures.peak_to_peak(time, data["dvss"], start, stop),
+        "searched_code":  search.code_at(time, code, start),
+        "done_us":        1e6 * done,
+    }
+
+
+def ground(folder):
+    for name, value in ground_run(folder / "ground.txt").items():
+        print_figure(name, value)
+
+
+def ground_board(folder):
+    result = ground_run(folder / "ground_board.txt")
+    result["spur_board_mv"] = result.pop("spur_mv")
+    for name, value in result.items():
+        print_figure(name, value)
+
+
 BENCHES = {
     "spe":      spe,
     "cascade":  cascade,
@@ -260,6 +316,8 @@ BENCHES = {
     "trim":     trim,
     "channel":  channel,
     "dark":     dark,
+    "ground":       ground,
+    "ground_board": ground_board,
 }
 
 

@@ -1,0 +1,89 @@
+# ---------------------------------------------------------------------------
+# ground.py : ripple and clock edges after the search
+# ---------------------------------------------------------------------------
+import numpy as np
+
+from ennlux_meas.io import MeasurementError
+
+# clock levels as fractions of the supply
+EDGE_LOW  = 0.3
+EDGE_HIGH = 0.7
+
+
+def _waveform(time, value):
+    try:
+        time = np.asarray(time, dtype=float)
+        value = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("waveform holds a value that is not a number") from None
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasurementError("time and value must be equal lists of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not rise strictly")
+    return time, value
+
+
+def peak_to_peak(time, value, start, stop):
+    """Largest less smallest value over [start, stop], the ends interpolated."""
+    time, value = _waveform(time, value)
+    if not start < stop:
+        raise MeasurementError(f"empty window {start:g} to {stop:g} s")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(
+            f"window {start:g} to {stop:g} s is outside the record {time[0]:g} to {time[-1]:g} s")
+    inside = value[(time > start) & (time < stop)]
+    ends = np.interp([start, stop], time, value)
+    values = np.concatenate((ends, inside))
+    return float(values.max() - values.min())
+
+
+def first_rise(time, value, level):
+    """First time value rises through level, interpolated; it must start below."""
+    time, value = _waveform(time, value)
+    if value[0] >= level:
+        raise MeasurementError(f"the record starts at {value[0]:g}, above {level:g}")
+    above = np.nonzero(value >= level)[0]
+    if above.size == 0:
+        raise MeasurementError(f"the record never reaches {level:g}")
+    index = above[0]
+    fraction = (level - value[index - 1]) / (value[index] - value[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
+def rising_edges(time, value, low, high, start, stop=None):
+    """Rising edges in [start, stop]: each rise above high from below low.
+
+    The level at start sets the state, so an edge already under way at start
+    counts once it passes high. Runts that stay between the levels count
+    nothing."""
+    time, value = _waveform(time, value)
+    if not low < high:
+        raise MeasurementError(f"edge levels {low:g} and {high:g} are not rising")
+    stop = time[-1] if stop is None else stop
+    if not start < stop:
+        raise MeasurementError(f"empty window {start:g} to {stop:g} s")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(
+            f"window {start:g} to {stop:g} s is outside the record {time[0]:g} to {time[-1]:g} s")
+
+    inside = (time > start) & (time <= stop)
+    values = np.concatenate(([np.interp(start, time, value)], value[inside]))
+    edges = 0
+    state = values[0] > high
+    for sample in values[1:]:
+        if state and sample < low:
+            state = False
+        elif not state and sample > high:
+            state = True
+            edges += 1
+    return edges
+
+
+def clock_levels(supply):
+    """Low and high edge levels from the supply's smallest value."""
+    supply = np.asarray(supply, dtype=float)
+    if supply.size == 0 or not np.all(np.isfinite(supply)) or supply.min() <= 0:
+        raise MeasurementError("the supply is not positive at every point")
+    return EDGE_LOW * supply.min(), EDGE_HIGH * supply.min()
