@@ -16,11 +16,13 @@ ennlux ground: clock spur after the search, package pins, sensor on avss
 * ---------------------------------------------------------------------------
 .option num_threads=1
 
-* The sensor's 70 V bias rides on avss, and its source's current does not
-* converge to the default 1 pA at the first clock edge, where the run stops.
-* Currents converge to 100 pA instead. At tt the figures agree within 10 uV
-* with a run at 10 pA, which takes twice as long.
-.option abstol=1e-10
+* The sensor's bias supply rides on avss. As avss rings at a clock edge the
+* sensor's current flows through the supply's filter capacitor, and the
+* near-zero current of its source does not converge to the default 1 pA, so
+* the run stops with too small a timestep. Currents converge to 1 nA here.
+* The figures agree within 0.02 mV with runs at 100 pA at tt and ss_cold
+* (there with the bias at 0 V, the same for the linear sensor).
+.option abstol=1e-9
 
 * ---------------------------------------------------------------------------
 * timing

@@ -16,9 +16,9 @@ ennlux ground_board: clock spur after the search, sensor on board ground
 * ---------------------------------------------------------------------------
 .option num_threads=1
 
-* Currents converge to 100 pA, as in the ground bench, which needs it for
-* the sensor's 70 V bias on avss.
-.option abstol=1e-10
+* Currents converge to 1 nA, as in the ground bench, which needs it for the
+* sensor's bias supply on avss.
+.option abstol=1e-9
 
 * ---------------------------------------------------------------------------
 * timing

@@ -11,6 +11,8 @@ EDGE_HIGH = 0.7
 
 
 def _waveform(time, value):
+    """Time and value as arrays. ngspice writes a time twice where its step
+    falls below the table's nine digits, so time may repeat but never fall."""
     try:
         time = np.asarray(time, dtype=float)
         value = np.asarray(value, dtype=float)
@@ -20,8 +22,10 @@ def _waveform(time, value):
         raise MeasurementError("time and value must be equal lists of two points or more")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise MeasurementError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not rise strictly")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time falls")
+    if time[-1] == time[0]:
+        raise MeasurementError("time does not rise")
     return time, value
 
 

@@ -42,6 +42,14 @@ def test_peak_to_peak_reads_its_window_only():
     assert ground.peak_to_peak(time, value, 1.0, 4.0) == pytest.approx(0.5)
 
 
+def test_repeated_times_are_read():
+    time = [0.0, 1.0, 1.0, 1.0, 2.0, 3.0, 3.0, 4.0]
+    value = [0.0, 1.0, 1.2, 0.9, 0.0, 1.0, -0.5, 0.0]
+    assert ground.peak_to_peak(time, value, 0.5, 3.5) == pytest.approx(1.7)
+    assert ground.rising_edges(time, value, 0.3, 0.7, 0.0) == 2
+    assert ground.first_rise(time, value, 0.5) == pytest.approx(0.5)
+
+
 def test_peak_to_peak_interpolates_the_ends():
     assert ground.peak_to_peak([0.0, 2.0], [0.0, 4.0], 0.5, 1.5) == pytest.approx(2.0)
 
@@ -54,6 +62,7 @@ def test_peak_to_peak_bad_window_fails(start, stop):
 
 @pytest.mark.parametrize("time, value", [
     ([0.0, 1.0, 2.0], [0.0, math.nan, 0.0]),
+    ([1.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
     ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
     ([0.0, 1.0, 2.0], [0.0, 1.0]),
     ([0.0, 1.0, 2.0], [0.0, "x", 0.0]),
