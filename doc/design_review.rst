@@ -197,6 +197,52 @@ The findings and their state are listed in the table below.
      - recovery bench, every corner (project row recovery, at most 5 mV)
      - 0.19 to 1.39 mV.
 
+   * - E1
+     - The anode is held against chip ground, so ground bounce against
+       the sensor's return becomes signal through its 307 pF. With 1 nH
+       and 0.1 ohm in each supply pin and the clock running after done,
+       the spur was 30 mV pk-pk with the sensor on board ground.
+     - high
+     - Split supplies (avdd/avss for the analog blocks, dvdd/dvss for the
+       logic, clock cells, comparator and DAC drivers), the clock gated at
+       its pin once done is high, and the sensor's decoupling returned to
+       avss (datasheet, section 5.3).
+     - ground bench, every corner (project row clock_spur, at most 1 mV
+       pk-pk); ground_board bench prints the spur with the sensor on board
+       ground
+     - E1_RESULT
+   * - E2
+     - A code searched at -20 C left the offset at 85 C about 12 % of the
+       untrimmed offset away (17 mV for a 3-sigma part), because the DAC's
+       correction did not follow the first stage's gm.
+     - high
+     - The DAC feeds taps at 0.18 of the buffer's loads, ahead of the
+       first stage, so the correction sees the offsets' gain.
+     - trim bench reads its searched code at the other end of -20 to
+       85 C on the same sample, 12 samples a corner (project row
+       trim_drift, at most 20 mV)
+     - E2_RESULT
+   * - E3
+     - The layout's links were drawn at different offsets, and the
+       extraction gave s1p 33.1 against s1n 37.0 fF and srcp 39.7 against
+       srcn 44.9 fF while the datasheet called them equal.
+     - low
+     - Tracks reordered so that each net of a pair has the same
+       neighbours, and the DAC's tracks moved off the links (Design
+       failures, 6.6).
+     - symmetry bench of signoff/core.toml (project row core_symmetry,
+       at most 2 fF), datasheet section 6
+     - E3_RESULT
+   * - E4
+     - The trim bench's seeded noise measured 12 to 18 % below its
+       .noise target.
+     - low
+     - The sequence is drawn in the bench script and scaled through the
+       .noise gain to its target in the quiet and search windows.
+     - trim bench prints injected against target for every sample
+       (project row search_noise, 0.9 to 1.1)
+     - E4_RESULT
+
 2. Case judged not a fault
 --------------------------
 

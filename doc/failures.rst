@@ -260,6 +260,13 @@ wrote, run by hand with ngspice.
    the run at every corner. They were dropped from spe, and the cascade
    bench, which places the core directly, prints them.
 
+5.6 Repeated time point in a table
+   In five of eight exploratory runs of the ground bench ngspice wrote one
+   time point twice, which the pulse reader took for a garbled record, as
+   it required strictly rising time. A repeated point adds no area to a
+   window's mean, so the readers now take it and still refuse time that
+   falls.
+
 6. Core layout
 --------------
 

@@ -16,8 +16,11 @@ def _waveform(time, value):
         raise MeasurementError("time and value must be equal lists of two points or more")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise MeasurementError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not rise strictly")
+    # ngspice may write one time point twice, which adds no area
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time falls")
+    if time[-1] <= time[0]:
+        raise MeasurementError("time does not advance")
     return time, value
 
 

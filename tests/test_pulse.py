@@ -76,6 +76,18 @@ def test_garbled_input_fails(time, value, onsets):
         pulse.min_peak(time, value, onsets)
 
 
+def test_repeated_time_point_is_read():
+    time = [0.0, 1.0, 1.0, 2.0, 3.0]
+    value = [0.0, 1.0, 1.0, 1.0, 1.0]
+    assert pulse.mean(time, value, 0.0, 2.0) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("time", [[0.0, 1.0, 0.5, 2.0, 3.0], [1.0, 1.0, 1.0, 1.0, 1.0]])
+def test_falling_or_stalled_time_fails(time):
+    with pytest.raises(MeasurementError):
+        pulse.mean(time, [0.0] * 5, 0.0, 1.0)
+
+
 # Level shift after a large event
 
 def settling_record(step):
