@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import numpy as np
 
+from ennlux_meas import pulse
 from ennlux_meas.io import MeasurementError
 
 # clock levels as fractions of the supply
@@ -10,28 +11,9 @@ EDGE_LOW  = 0.3
 EDGE_HIGH = 0.7
 
 
-def _waveform(time, value):
-    """Time and value as arrays. ngspice writes a time twice where its step
-    falls below the table's nine digits, so time may repeat but never fall."""
-    try:
-        time = np.asarray(time, dtype=float)
-        value = np.asarray(value, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasurementError("waveform holds a value that is not a number") from None
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasurementError("time and value must be equal lists of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasurementError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError("time falls")
-    if time[-1] == time[0]:
-        raise MeasurementError("time does not rise")
-    return time, value
-
-
 def peak_to_peak(time, value, start, stop):
     """Largest less smallest value over [start, stop], the ends interpolated."""
-    time, value = _waveform(time, value)
+    time, value = pulse.waveform(time, value)
     if not start < stop:
         raise MeasurementError(f"empty window {start:g} to {stop:g} s")
     if start < time[0] or stop > time[-1]:
@@ -45,7 +27,7 @@ def peak_to_peak(time, value, start, stop):
 
 def first_rise(time, value, level):
     """First time value rises through level, interpolated; it must start below."""
-    time, value = _waveform(time, value)
+    time, value = pulse.waveform(time, value)
     if value[0] >= level:
         raise MeasurementError(f"the record starts at {value[0]:g}, above {level:g}")
     above = np.nonzero(value >= level)[0]
@@ -62,7 +44,7 @@ def rising_edges(time, value, low, high, start, stop=None):
     The level at start sets the state, so an edge already under way at start
     counts once it passes high. Runts that stay between the levels count
     nothing."""
-    time, value = _waveform(time, value)
+    time, value = pulse.waveform(time, value)
     if not low < high:
         raise MeasurementError(f"edge levels {low:g} and {high:g} are not rising")
     stop = time[-1] if stop is None else stop

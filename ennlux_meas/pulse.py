@@ -9,14 +9,18 @@ BASELINE_LEAD = 5e-9
 BASELINE_SPAN = 1e-9
 
 
-def _waveform(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
+def waveform(time, value):
+    """Time and value as arrays, checked. ngspice may write one time point
+    twice, which adds no area, so time may repeat but never fall."""
+    try:
+        time = np.asarray(time, dtype=float)
+        value = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("waveform holds a value that is not a number") from None
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
         raise MeasurementError("time and value must be equal lists of two points or more")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise MeasurementError("waveform holds a value that is not finite")
-    # ngspice may write one time point twice, which adds no area
     if np.any(np.diff(time) < 0):
         raise MeasurementError("time falls")
     if time[-1] <= time[0]:
@@ -40,7 +44,7 @@ def _window(time, value, start, stop):
 
 def mean(time, value, start, stop):
     """Time-weighted mean over [start, stop], since ngspice steps unevenly."""
-    time, value = _waveform(time, value)
+    time, value = waveform(time, value)
     times, values = _window(time, value, start, stop)
     area = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
     return float(area / (stop - start))
@@ -48,7 +52,7 @@ def mean(time, value, start, stop):
 
 def peak(time, value, baseline_window, peak_window):
     """Maximum in peak_window less the mean in baseline_window (a positive pulse)."""
-    time, value = _waveform(time, value)
+    time, value = waveform(time, value)
     baseline = mean(time, value, *baseline_window)
     _, values = _window(time, value, *peak_window)
     return float(values.max() - baseline)
@@ -56,7 +60,7 @@ def peak(time, value, baseline_window, peak_window):
 
 def level_shift(time, value, reference_window, window):
     """Mean over window less the mean over reference_window, signed."""
-    time, value = _waveform(time, value)
+    time, value = waveform(time, value)
     if reference_window[1] > window[0]:
         raise MeasurementError("the reference window must end before the shifted one starts")
     return mean(time, value, *window) - mean(time, value, *reference_window)
@@ -64,7 +68,7 @@ def level_shift(time, value, reference_window, window):
 
 def baselines(time, value, onsets, lead=BASELINE_LEAD, span=BASELINE_SPAN):
     """Baseline before each pulse: the mean over span, ending lead before the onset."""
-    time, value = _waveform(time, value)
+    time, value = waveform(time, value)
     onsets = _onsets(onsets)
     return [mean(time, value, onset - lead - span, onset - lead) for onset in onsets]
 
@@ -83,7 +87,7 @@ def train_peaks(time, value, onsets, lead=BASELINE_LEAD, span=BASELINE_SPAN):
     A pulse's peak is searched from its onset to the start of the next
     pulse's baseline window, and the last one to the end of the record.
     """
-    time, value = _waveform(time, value)
+    time, value = waveform(time, value)
     onsets = _onsets(onsets)
     ends = [onset - lead - span for onset in onsets[1:]] + [time[-1]]
     return [peak(time, value, (onset - lead - span, onset - lead), (onset, end))

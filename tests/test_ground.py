@@ -217,17 +217,10 @@ def test_ground_code_change_near_the_window_fails(tmp_path):
         benches.ground(tmp_path)
 
 
-def test_ground_without_a_clock_fails(tmp_path):
+@pytest.mark.parametrize("column", ["clk_logic", "done"])
+def test_ground_with_a_signal_held_low_fails(tmp_path, column):
     rows = ground_record()
-    rows[:, COLUMNS.index("clk_logic")] = 0.0
-    write_record(tmp_path / "ground.txt", rows)
-    with pytest.raises(MeasurementError):
-        benches.ground(tmp_path)
-
-
-def test_ground_without_done_fails(tmp_path):
-    rows = ground_record()
-    rows[:, COLUMNS.index("done")] = 0.0
+    rows[:, COLUMNS.index(column)] = 0.0
     write_record(tmp_path / "ground.txt", rows)
     with pytest.raises(MeasurementError):
         benches.ground(tmp_path)
