@@ -35,9 +35,12 @@ HOT          = 85.0
 
 # The drift deck's output at the search's own temperature must repeat the
 # search deck's forced-code output, or the two decks hold different circuits.
-# The transient's reading differs by up to about 0.5 mV, while another code
-# or sample is at least 1 LSB (2.2 mV at ff_hot) away.
-DRIFT_CHECK_MV = 1.0
+# The transient reads each forced code 20 ns after it is applied, up to
+# 1.13 mV from the settled operating point in the 48 samples of a CI run,
+# while another mismatch draw moves the output by the untrimmed sigma (4 to
+# 46 mV). At ff_hot, where one LSB is 2.2 mV, the check may not tell a
+# neighbouring code apart.
+DRIFT_CHECK_MV = 2.5
 
 
 def forced_outputs(pairs):
