@@ -19,7 +19,9 @@ from ennlux_meas.io import MeasurementError, print_figure  # noqa: E402
 PROCESSES = 2
 
 # Model card fitted by the model bench at tt (signoff sim signoff/ennlux.toml
-# model --corner tt). Each case sets voff and vcomp_off on top of it.
+# model --corner tt) at commit 5ce1480, before the trim moved to the buffer's
+# taps, which made the weights 19 % smaller at tt. The cases set voff and
+# vcomp_off on top of it and are placed by these weights.
 TYPICAL = {
     "rin":            4.87166339,
     "rin_hf":         71.1646687,

@@ -8,7 +8,7 @@
 //
 //   trim = voff + sum over k of dac_wk * (d[k] - c[k]) + dac_shift * (1 - done)
 //
-// and c is code 32 (only c[5] is 1). s is the gain of stages 2 and 3 against
+// and c is code 32 (only c[5] is 1). s is the gain of the three stages against
 // its value at Vctrl = gain_ref_v, where the search runs, so s = 1 there. The
 // weights are negative in the transistors, since a set bit pulls the positive
 // side down, and dac_shift is positive. comp is high when V(outp) - V(outn)
@@ -49,13 +49,13 @@ module ennlux_channel(in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp,
 
     // static output
     parameter real voff           = -3.06e-3;
-    parameter real dac_w0         = -6.42e-3;
-    parameter real dac_w1         = -12.83e-3;
-    parameter real dac_w2         = -25.68e-3;
-    parameter real dac_w3         = -51.34e-3;
-    parameter real dac_w4         = -103.02e-3;
-    parameter real dac_w5         = -205.41e-3;
-    parameter real dac_shift      = 4.41e-3;
+    parameter real dac_w0         = -5.19e-3;
+    parameter real dac_w1         = -10.37e-3;
+    parameter real dac_w2         = -20.75e-3;
+    parameter real dac_w3         = -41.46e-3;
+    parameter real dac_w4         = -83.09e-3;
+    parameter real dac_w5         = -165.80e-3;
+    parameter real dac_shift      = 3.56e-3;
     parameter real vsat           = 0.419      from (0:inf);
     parameter real vcm            = 0.696;
     parameter real rout           = 10.0       from (0:inf);
@@ -108,8 +108,8 @@ module ennlux_channel(in, vctrl, d0, d1, d2, d3, d4, d5, done, outp, outn, comp,
         gain_db = gain_max_db + 60 * log(ratio / (1 + ratio));
         gain = pow(10, gain_db / 20);
 
-        // trim enters after stage 1, so it scales with stages 2 and 3
-        scale = pow((ratio / (1 + ratio)) / (ratio_ref / (1 + ratio_ref)), 2);
+        // trim enters at the buffer's loads, so it scales with all three stages
+        scale = pow((ratio / (1 + ratio)) / (ratio_ref / (1 + ratio_ref)), 3);
 
         // code bits and done
         b0 = 0.5 * (1 + tanh((V(d0, vss) - threshold) / logic_width));
