@@ -6,11 +6,14 @@ and the plan and working concrete cases through them by hand. Findings R1 to
 R9 come from the first review and C1 to C4 from the second. The first whole
 channel was then reviewed as built, with hand cases, a behavioural Monte
 Carlo of the search and simulations of the schematic, which gave D1 to D4.
-Each row gives the failing case, its severity, the fix taken into the design
-and the bench or run that covers it. Results are from the CI run of commit
-03932e8 (README, section 1): the four corners (tt, ss_cold, ss_hot, ff_hot),
-12 mismatch samples a corner on the trim rows, and the core simulated from
-its extracted layout, unless another run is named.
+The finished channel was reviewed once more, with the core's extraction and
+decks of the reviewer's own, which gave E1 to E4. Each row gives the failing
+case, its severity, the fix taken into the design and the bench or run that
+covers it. Results of R1 to D4 are from the CI run of commit 03932e8, before
+the split supplies and the trim taps, and results of E1 to E4 from the CI
+run of commit 8f3ceeb (README, section 1): the four corners (tt, ss_cold,
+ss_hot, ff_hot), 12 mismatch samples a corner on the trim rows, and the core
+simulated from its extracted layout, unless another run is named.
 
 1. Findings
 -----------
@@ -210,7 +213,8 @@ The findings and their state are listed in the table below.
      - ground bench, every corner (project row clock_spur, at most 1 mV
        pk-pk); ground_board bench prints the spur with the sensor on board
        ground
-     - E1_RESULT
+     - clock_spur 0.051 to 0.130 mV at the four corners, no clock edge
+       after done. With the sensor on board ground 0.10 to 0.29 mV.
    * - E2
      - A code searched at -20 C left the offset at 85 C about 12 % of the
        untrimmed offset away (17 mV for a 3-sigma part), because the DAC's
@@ -221,7 +225,9 @@ The findings and their state are listed in the table below.
      - trim bench reads its searched code at the other end of -20 to
        85 C on the same sample, 12 samples a corner (project row
        trim_drift, at most 20 mV)
-     - E2_RESULT
+     - trim_drift 11.6 mV worst (ss_hot, read at -20 C), 9.6 mV at tt.
+       trim_offset 8.70 mV, search_code 1 LSB and trim_range 0.149 still
+       hold.
    * - E3
      - The layout's links were drawn at different offsets, and the
        extraction gave s1p 33.1 against s1n 37.0 fF and srcp 39.7 against
@@ -232,7 +238,9 @@ The findings and their state are listed in the table below.
        failures, 6.6).
      - symmetry bench of signoff/core.toml (project row core_symmetry,
        at most 2 fF), datasheet section 6
-     - E3_RESULT
+     - Largest difference 1.0 fF (trimp against trimn), 0.66 fF on the
+       signal path. Stage 1's links 22.13 against 22.69 fF, its tail
+       sources 42.42 against 42.92 fF.
    * - E4
      - The trim bench's seeded noise measured 12 to 18 % below its
        .noise target.
@@ -241,7 +249,7 @@ The findings and their state are listed in the table below.
        .noise gain to its target in the quiet and search windows.
      - trim bench prints injected against target for every sample
        (project row search_noise, 0.9 to 1.1)
-     - E4_RESULT
+     - Injected over target 1.000 to 1.010 in all 48 samples.
 
 2. Case judged not a fault
 --------------------------

@@ -369,7 +369,21 @@ wrote, run by hand with ngspice.
 ----------------------------------
 
 9.1 Clock spur through chip ground
-   CLOCK_SPUR_TEXT
+   With 1 nH and 0.1 ohm in each supply pin, the 50 MHz clock running after
+   done through a buffer ahead of the clock gate, and the sensor's
+   decoupling on board ground, chip ground bounced 4.3 mV and the outputs
+   carried a 30 mV pk-pk spur (Design review, E1). The anode is held one
+   Vgs above chip ground, so ground bounce against the sensor's return
+   becomes signal current through its 307 pF, which the dummy input does
+   not see. The supplies are now split into avdd/avss and dvdd/dvss, the
+   clock is gated at its pin once done is high, and the datasheet returns
+   the sensor's decoupling to avss. The ground bench gives 0.05 to 0.13 mV
+   at the four corners, and 0.10 to 0.29 mV with the sensor on board
+   ground (datasheet, section 5.3). On the schematic the first ground
+   runs at ss_cold stopped with too small a timestep at the sensor's bias
+   source, which rides on the moving avss. The ground benches converge
+   currents to 1 nA, and the figures moved by less than 0.02 mV against
+   runs at 100 pA.
 
 9.2 Trimmed offset drifting with temperature
    A code searched at -20 C and read at 85 C on the same ss sample left the
@@ -383,7 +397,8 @@ wrote, run by hand with ngspice.
    offsets see. In a scratch run of 12 ss samples on the schematic the
    worst offset at 85 C after a search at -20 C fell from 17.5 mV to
    9.6 mV. The LSB at tt is 5.2 mV instead of 6.4 mV. The trim bench now
-   reads the searched code at the other end of the range (trim_drift).
+   reads the searched code at the other end of the range (trim_drift),
+   11.6 mV at worst over the 48 samples of the CI run of commit 8f3ceeb.
 
 9.3 Injected noise off its target
    The trim bench's seeded noise measured 1.36 against 1.66 mV rms and 1.49
@@ -395,7 +410,8 @@ wrote, run by hand with ngspice.
    ``.noise`` gives, and scaled so that its predicted rms meets the target
    in the quiet window and in the search's window separately. Injected
    over target was 1.004 to 1.010 in six schematic samples at tt, ss_cold
-   and ss_hot, and the search_noise row holds it between 0.9 and 1.1.
+   and ss_hot and 1.000 to 1.010 in the 48 samples of the CI run, and the
+   search_noise row holds it between 0.9 and 1.1.
 
 9.4 Trim bench's trip sweep without a clock
    Once the clock was gated at its pin, the trim bench's comparator
@@ -404,7 +420,17 @@ wrote, run by hand with ngspice.
    back from the code, which keeps the clock running and the code in place,
    and switches code_in to the forced codes afterwards.
 
-9.5 make channel on a fresh clone
+9.5 Drift deck apart from the search deck by 1.1 mV
+   The drift deck first checked its reading at the search's own
+   temperature against the search deck's forced code within 1 mV, and two
+   of the 48 samples of a ``.ci/run`` of commit 2eae192 failed at 1.13 and
+   1.06 mV. The search deck reads each
+   forced code 20 ns after it is applied, while the drift deck solves the
+   operating point, and the two differed by -0.9 to +1.1 mV in the other
+   samples. The check now allows 2.5 mV, which still catches another
+   mismatch draw.
+
+9.6 make channel on a fresh clone
    On a fresh clone ``make channel`` built the logic only, and signoff
    stopped because the core's GDS was missing. The target now builds all
    that the channel bench simulates (logic, DAC check, GDS and model).

@@ -19,39 +19,44 @@ There is no offset-compensation loop, so the baseline does not move with the dar
 
 ## 1 Results
 
-The datasheet in doc/ gives the ports, the sequence, the performance over corners and mismatch with its plots, supply rejection and large events, the layout, the model, the logic and the limits of the design. The summary below comes from `.ci/run` on a fresh clone of commit 03932e8 on 2026-12-22 (1639 s on 8 cores), which ran `signoff run` on signoff/core.toml (SIGNOFF PASS) and signoff/ennlux.toml (SIGNOFF OPEN, psrr only). The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C, high resistors), ss_hot (1.71 V, 85 C, high resistors) and ff_hot (1.89 V, 85 C, low resistors), and the trim rows hold 12 fixed-seed mismatch samples at each. In every bench the core is the netlist extracted from its layout. The buffer, bias, followers, comparator and kit cells are schematics with estimated wire loads, which is why signoff reports the rows as met on the schematic.
+The datasheet in doc/ gives the ports, the sequence, the performance over corners and mismatch with its plots, supply rejection and large events, the layout, the model, the logic and the limits of the design. The summary below comes from `.ci/run` on a fresh clone of commit 8f3ceeb on 2026-12-22 (2412 s on 8 cores, with an empty HOME), which ran `signoff run` on signoff/core.toml (SIGNOFF PASS) and signoff/ennlux.toml (SIGNOFF OPEN, psrr only). The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C, high resistors), ss_hot (1.71 V, 85 C, high resistors) and ff_hot (1.89 V, 85 C, low resistors), and the trim rows hold 12 fixed-seed mismatch samples at each. In every bench the core is the netlist extracted from its layout. The buffer, bias, followers, comparator and kit cells are schematics with estimated wire loads, which is why signoff reports the rows as met on the schematic.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
-| spe_peak | at least 40 mV | 90.4 mV (ff_hot) | spe, extracted core |
-| cascade_bw (and stretch) | at least 200 (300) MHz | 424 MHz (ss_hot) | cascade, extracted core |
-| gain_span, gain_monotonic | at least 24 dB, at least 0 dB | 30.7 dB (ff_hot), 6e-6 dB (tt) | gain, extracted core |
-| trim_offset | at most 20 mV | 9.63 mV (ss_hot) | trim, extracted core |
-| trim_range (sigma), untrimmed_offset (sigma) | at most 0.25, printed | 0.158, 45.7 mV (ss_cold) | trim, extracted core |
+| spe_peak | at least 40 mV | 89.4 mV (ff_hot) | spe, extracted core |
+| cascade_bw (and stretch) | at least 200 (300) MHz | 456 MHz (ss_hot) | cascade, extracted core |
+| gain_span, gain_monotonic | at least 24 dB, at least 0 dB | 30.6 dB (ff_hot), 6e-6 dB (ff_hot) | gain, extracted core |
+| trim_offset | at most 20 mV | 8.70 mV (tt) | trim, extracted core |
+| trim_range (sigma), untrimmed_offset (sigma) | at most 0.25, printed | 0.149 (ff_hot), 39.2 mV (ss_cold) | trim, extracted core |
 | search_code, search_clocks | at most 1 LSB, at most 64 | 1 LSB, 60 clocks | trim, extracted core |
+| trim_drift (project row) | at most 20 mV | 11.6 mV (ss_hot, read at -20 C) | trim, searched code read at the other end of -20 to 85 C |
+| search_noise (project row) | 0.9 to 1.1 | 1.000 to 1.010 | trim, injected against .noise |
 | baseline | at most 5 mV | 0.049 mV (ss_cold) | baseline, extracted core |
 | power (tt) | at most 30 mW | 12.7 mW | channel, extracted core |
-| function_typical, function | at least 40 mV | 202 mV (tt), 89.3 mV (ff_hot) | channel, extracted core and logic |
+| function_typical, function | at least 40 mV | 202 mV (tt), 88.6 mV (ff_hot) | channel, extracted core and logic |
 | loop_signal, loop_dummy | at least 60 deg | 65.7 deg, 65.4 deg | loop, extracted core |
-| spe_snr_stretch (estimate from .noise) | at least 10 | 24.0 (ff_hot) | noise, extracted core |
-| model_peak | at most 10 % | 5.0 % (ff_hot) | model against transistors |
+| spe_snr_stretch (estimate from .noise) | at least 10 | 23.8 (ff_hot) | noise, extracted core |
+| clock_spur (project row) | at most 1 mV | 0.130 mV (ss_cold) | ground, package pins, clock running after done |
+| clock_spur_board (printed) | none | 0.286 mV (ss_cold) | ground_board, sensor on board ground |
+| model_peak | at most 10 % | 4.99 % (ff_hot) | model against transistors |
 | logic_bench, logic_reset | 0, 0 | 0 of 220 checks, 0 | logic, RTL around the model |
 | flow_route, four slack rows | 0, at least 0 ns | 0, hold 0.142 ns (fast) | flow, stock OpenROAD |
-| core_bw (core.toml) | at least 200 MHz | 526 MHz (ss_hot) | core, extracted core alone |
-| dark_search, recovery, trim_monotonic (project rows) | 1 LSB, 5 mV, at least 0 mV | 0 LSB, 1.39 mV, 3.63 mV | channel, recovery, model |
+| core_bw (core.toml) | at least 200 MHz | 564 MHz (ss_hot) | core, extracted core alone |
+| core_symmetry (core.toml, project row) | at most 2 fF | 1.0 fF (trimp against trimn) | symmetry, extracted core |
+| dark_search, recovery, trim_monotonic (project rows) | 1 LSB, 5 mV, at least 0 mV | 0 LSB, 1.48 mV, 2.31 mV | channel, recovery, model |
 | psrr (project row) | at most 0.1 | 10.7 (ss_cold), unmet | psrr, extracted core |
 
 The psrr row is not met. Supply to differential output is 4.1 V/V at tt and 10.7 V/V at ss_cold near 56 MHz, against 0.1. Three recorded attempts (signoff/attempts, design failure 3.6) show that the rest is set by the buffer amplifiers' loads, so the row stays in `signoff/pending` as out of reach with that figure. The other items there are a probe that signoff cannot rename into the drawn core (tool) and a gain step of -1.7e-5 dB at one range crossing, where the triode is off. The planted faults triode_gate_to_vss (gain_span), dac_group_swapped (trim_monotonic), logic_last_comparison (logic_bench) and pair_drain_swapped (lvs of the core) were all caught.
 
 ## 2 Use
 
-`make setup` installs the Python packages (requirements.txt: numpy, pytest, klayout and matplotlib). `make all` compiles the logic for Icarus and the model with OpenVAF, checks the DAC netlist against its generator and draws the core. The channel bench (power-up, search with dark pulses, ten pulses, idle power) runs at the typical corner with:
+`make setup` installs the Python packages (requirements.txt: numpy, pytest, klayout and matplotlib). `make all` compiles the logic for Icarus and the model with OpenVAF, checks the DAC netlist against its generator and draws the core. The channel bench (power-up, search with dark pulses, ten pulses, idle power) runs at the typical corner with the command below, which first builds all that it simulates:
 
 ```
 make channel
 ```
 
-The tests (measurement code with pytest, then the whole sign-off of every configuration in signoff/) run with:
+The tests (measurement code with pytest, then the whole sign-off of every configuration in signoff/, after the same build) run with:
 
 ```
 make check
