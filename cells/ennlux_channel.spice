@@ -8,8 +8,8 @@
 * Two supplies: avdd/avss for the buffer, the stages, the DAC's sources, the
 * followers and the bias; dvdd/dvss for the clock cells, the comparator and
 * the DAC's drivers. The sensor's bias decoupling returns to avss, the
-* ground that the anode is held against. The p-substrate is avss: every
-* kit cell's VNB is avss, so no digital current returns through it.
+* ground that the anode is held against. The p-substrate is avss, so every
+* kit cell's VNB is avss, and only avss taps the substrate in the drawn core.
 *
 * The clock is gated at its pin: once done is high and load is low, the gate
 * closes on the next low clock phase and nothing on the chip toggles after
