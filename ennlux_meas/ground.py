@@ -13,15 +13,7 @@ EDGE_HIGH = 0.7
 
 def peak_to_peak(time, value, start, stop):
     """Largest less smallest value over [start, stop], the ends interpolated."""
-    time, value = pulse.waveform(time, value)
-    if not start < stop:
-        raise MeasurementError(f"empty window {start:g} to {stop:g} s")
-    if start < time[0] or stop > time[-1]:
-        raise MeasurementError(
-            f"window {start:g} to {stop:g} s is outside the record {time[0]:g} to {time[-1]:g} s")
-    inside = value[(time > start) & (time < stop)]
-    ends = np.interp([start, stop], time, value)
-    values = np.concatenate((ends, inside))
+    _, values = pulse.window_samples(*pulse.waveform(time, value), start, stop)
     return float(values.max() - values.min())
 
 

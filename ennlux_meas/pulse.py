@@ -28,7 +28,7 @@ def waveform(time, value):
     return time, value
 
 
-def _window(time, value, start, stop):
+def window_samples(time, value, start, stop):
     """Samples in [start, stop], the ends interpolated."""
     if not start < stop:
         raise MeasurementError(f"empty window {start:g} to {stop:g} s")
@@ -45,7 +45,7 @@ def _window(time, value, start, stop):
 def mean(time, value, start, stop):
     """Time-weighted mean over [start, stop], since ngspice steps unevenly."""
     time, value = waveform(time, value)
-    times, values = _window(time, value, start, stop)
+    times, values = window_samples(time, value, start, stop)
     area = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
     return float(area / (stop - start))
 
@@ -54,7 +54,7 @@ def peak(time, value, baseline_window, peak_window):
     """Maximum in peak_window less the mean in baseline_window (a positive pulse)."""
     time, value = waveform(time, value)
     baseline = mean(time, value, *baseline_window)
-    _, values = _window(time, value, *peak_window)
+    _, values = window_samples(time, value, *peak_window)
     return float(values.max() - baseline)
 
 
