@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # ennlux_core.py : draws the core, three stages and the trim DAC
 # ---------------------------------------------------------------------------
+import functools
 import os
 import sys
 
@@ -252,10 +253,17 @@ def resistor(canvas, x, y, width, length, metal=True):
     return (x + width / 2, y + head / 2), (x + width / 2, y1 - head / 2)
 
 
-def well_tap(layout, top, x, y):
-    """The kit's tap cell without its substrate tap, drawn flat and flipped."""
+@functools.lru_cache(maxsize=None)
+def kit_library():
+    """The kit's cell library, read once."""
     kit = db.Layout()
     kit.read(os.path.expandvars(KIT_GDS))
+    return kit
+
+
+def well_tap(top, x, y):
+    """The kit's tap cell without its substrate tap, drawn flat and flipped."""
+    kit = kit_library()
     cell = kit.cell(TAPCELL)
     trans = db.DCplxTrans(1.0, 0.0, True, x, y)
     skipped = {(layer, db.DBox(*box)) for layer, box in SUBSTRATE_TAP}
@@ -271,8 +279,7 @@ def well_tap(layout, top, x, y):
 
 
 def place_kit_cell(layout, top, name, x, y, mirror=False):
-    kit = db.Layout()
-    kit.read(os.path.expandvars(KIT_GDS))
+    kit = kit_library()
     cell = layout.cell(name)
     if cell is None:
         cell = layout.create_cell(name)
@@ -526,12 +533,12 @@ def dac(canvas, layout, top, group_x0, vbn_x, vss_x, vdd_x):
     inputs = {}
 
     # bit drivers and steering switches, one group a bit
-    well_tap(layout, top, group_x0, DRIVER_ROW)
+    well_tap(top, group_x0, DRIVER_ROW)
     for index, bit in enumerate(BITS):
         gx = group_x0 + 0.46 + index * GROUP_PITCH
         place_kit_cell(layout, top, INVERTER, gx, DRIVER_ROW, mirror=True)
         place_kit_cell(layout, top, INVERTER, gx + 1.38, DRIVER_ROW, mirror=True)
-        well_tap(layout, top, gx + 2.76, DRIVER_ROW)
+        well_tap(top, gx + 2.76, DRIVER_ROW)
         data = f"d{bit}" if bit != "h" else "done"
 
         mcon(canvas, gx + 0.445, PIN_Y, li=False)
