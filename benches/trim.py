@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# trim.py : trim bench, noise run, search, then drift run
+# trim.py : trim bench, noise run, search, then code and drift run
 # ---------------------------------------------------------------------------
 import math
 import os
@@ -131,14 +131,16 @@ def main():
     print_figure("noise_quiet_scale", quiet_scale)
     print_figure("noise_search_scale", search_scale)
 
-    # search with that noise, trip sweep and forced codes
+    # search with that noise, then the trip point
     simulate(compose("trim.sp", folder, sigma))
 
-    # searched code at the search's own temperature and the ends of the range
+    # trim codes at the search's own temperature, then the searched code at the ends of the range
     _, _, searched = trim_record(folder)
     simulate(compose("trim_drift.sp", folder, 0.0, [
-        f".param code = {searched}",
         ".control",
+        f"set codes = ( {' '.join(str(code) for code in trim_figures.codes_to_read(searched))} )",
+        f"set searched = {searched}",
+        f"set search = {temperatures[0]:g}",
         f"set temperatures = ( {' '.join(f'{t:g}' for t in temperatures)} )",
         ".endc",
     ]))

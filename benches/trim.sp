@@ -1,6 +1,6 @@
-ennlux trim: offset search with seeded noise, comparator trip point and forced codes
+ennlux trim: offset search with seeded noise and the comparator's trip point
 * ---------------------------------------------------------------------------
-* trim.sp : search with noise, trip point and forced codes
+* trim.sp : search with noise, then trip point by bisection
 * ---------------------------------------------------------------------------
 * Run by trim.py, which sets noise_sigma from trim_noise.sp and writes the
 * seeded noise sequence (trim_sequence.spice) first.
@@ -14,7 +14,9 @@ ennlux trim: offset search with seeded noise, comparator trip point and forced c
 * ---------------------------------------------------------------------------
 * options
 * ---------------------------------------------------------------------------
-.option num_threads=1
+* KLU gives the same waveforms as the default solver here, in about three
+* quarters of the time.
+.option num_threads=1 klu
 
 * ---------------------------------------------------------------------------
 * sources
@@ -25,38 +27,32 @@ ennlux trim: offset search with seeded noise, comparator trip point and forced c
 * outputs until 2.05 us. The channel then gates its clock at the pin, so load
 * is raised at 2.097 us with code_in fed back from the code, which keeps the
 * clock running and the searched code in place. test_en then fires the
-* comparator on every third clock edge (2.12 us + k 60 ns, 50 firings), as
+* comparator on every third clock edge (2.12 us + k 60 ns, 8 firings), as
 * the search does, so its kickback leaves the same memory on the input
-* filter. From 2.10 us to 5.06 us a slow input current sweeps the outputs
-* through the trip point around the searched code. At 5.07 us code_in is
-* switched to the forced codes, and from 5.08 us every code from 0 to 63 is
-* loaded in turn, one a clock, with the comparator idle. The outputs settle
-* to within 0.7 mV of their 40 ns value in 20 ns, so one clock is enough.
+* filter. The codes of the trim figures are read as operating points in
+* trim_drift.sp.
 vrst    rst_s   0       pwl(0 0 0.21u 0 0.211u {vdd})
 rrst    rst_s   rst_n   1k
-vtest   test_s  0       pulse(0 {vdd} 2.105u 100p 100p 19.8n 60n 50)
+vtest   test_s  0       pulse(0 {vdd} 2.105u 100p 100p 19.8n 60n 8)
 rtest   test_s  test_en 1k
 vload   load_s  0       pwl(0 0 2.097u 0 2.098u {vdd})
 rload   load_s  load    1k
-vsel    sel     0       pwl(0 0 5.07u 0 5.071u 1)
-rsel    sel     0       1k
-vci0    cf0     0       pulse(0 {vdd} 5.09u 100p 100p 19.9n 40n)
-vci1    cf1     0       pulse(0 {vdd} 5.11u 100p 100p 39.9n 80n)
-vci2    cf2     0       pulse(0 {vdd} 5.15u 100p 100p 79.9n 160n)
-vci3    cf3     0       pulse(0 {vdd} 5.23u 100p 100p 159.9n 320n)
-vci4    cf4     0       pulse(0 {vdd} 5.39u 100p 100p 319.9n 640n)
-vci5    cf5     0       pulse(0 {vdd} 5.71u 100p 100p 639.9n 1280n)
 
-* code_in: the code itself until 5.07 us, the forced codes after
-bci0    ci0     0       v = v(sel) * v(cf0) + (1 - v(sel)) * v(d0)
-bci1    ci1     0       v = v(sel) * v(cf1) + (1 - v(sel)) * v(d1)
-bci2    ci2     0       v = v(sel) * v(cf2) + (1 - v(sel)) * v(d2)
-bci3    ci3     0       v = v(sel) * v(cf3) + (1 - v(sel)) * v(d3)
-bci4    ci4     0       v = v(sel) * v(cf4) + (1 - v(sel)) * v(d4)
-bci5    ci5     0       v = v(sel) * v(cf5) + (1 - v(sel)) * v(d5)
-
-* trip sweep, about +-20 mV at the outputs
-itrip   in      0       pwl(0 0 2.09u 0 2.10u 1.2u 5.06u -1.2u 5.07u 0)
+* trip point by bisection of the input current
+* The first firing reads the searched code with no current. After each
+* firing the comparator's latch steps acc (uA) up when it read high and
+* down when it read low, 0.54 uA first and 1.8 times less each firing, so
+* the seven steps reach +-1.2 uA (about +-2.8 LSB at the outputs). Each
+* step is more than half the one before, so a decision upset by a step that
+* has not quite settled is made good by the later ones. Each step is taken
+* 5 to 10 ns after its firing, and the outputs then settle for 50 ns.
+vgate   gate    0       pulse(0 1 2.125u 0.5n 0.5n 4n 60n 7)
+rgate   gate    0       1k
+bstep   0       acc     i = 1n * v(gate) * 0.54 / 4.5n * pow(1.8, -floor((time - 2.12u) / 60n))
++                           * (v(comp) > {vdd / 2} ? 1 : -1)
+cacc    acc     0       1n
+racc    acc     0       1g
+btrip   in      0       i = 1u * v(acc)
 
 * noise sequence on nseq, held values scaled to the target in each window
 .include trim_sequence.spice
@@ -65,7 +61,7 @@ itrip   in      0       pwl(0 0 2.09u 0 2.10u 1.2u 5.06u -1.2u 5.07u 0)
 * logic
 * ---------------------------------------------------------------------------
 * the comparator keeps firing after the search while test_en is high
-xlogic  dvdd 0 clk_logic rst_n comp load ci0 ci1 ci2 ci3 ci4 ci5 d0 d1 d2 d3 d4 d5 search_en done
+xlogic  dvdd 0 clk_logic rst_n comp load d0 d1 d2 d3 d4 d5 d0 d1 d2 d3 d4 d5 search_en done
 +       ennlux_sar_logic supply={vdd}
 
 * ---------------------------------------------------------------------------
@@ -75,7 +71,7 @@ xlogic  dvdd 0 clk_logic rst_n comp load ci0 ci1 ci2 ci3 ci4 ci5 d0 d1 d2 d3 d4 
 set wr_singlescale
 set wr_vecnames
 save avdd dvdd outp outn comp d0 d1 d2 d3 d4 d5 xdut.xcmp.filtp xdut.xcmp.filtn
-tran 0.5n 6.37u
+tran 0.5n 2.56u
 let vdiff = v(outp) - v(outn)
 let vfilt = v(xdut.xcmp.filtp) - v(xdut.xcmp.filtn)
 let supply = v(dvdd)

@@ -11,10 +11,11 @@
 * ground that the anode is held against. The p-substrate is avss, so every
 * kit cell's VNB is avss, and only avss taps the substrate in the drawn core.
 *
-* The clock is gated at its pin: once done is high and load is low, the gate
-* closes on the next low clock phase and nothing on the chip toggles after
-* the search. Raising load opens it again so that the logic can take a
-* code, and rst_n clears done, which opens it for a new search.
+* The clock is gated at its pin: once done is high, the gate closes on the
+* next low clock phase and nothing on the chip toggles after the search.
+* Raising load opens it for exactly the edge on which the logic takes the
+* code, and load must fall before it can load another. comp_en also opens
+* it, and rst_n clears done, which opens it for a new search.
 
 .subckt ennlux_channel avdd avss dvdd dvss in vctrl ibias clk load clk_logic comp_en
 + d0 d1 d2 d3 d4 d5 done outp outn comp compb
@@ -24,12 +25,24 @@ xrcg    avdd avss in sigp sign trimp trimn vbn gsig gsig gdum gdum ennlux_rcg
 xcore   avdd avss dvdd dvss sigp sign trimp trimn vctrl vbn d0 d1 d2 d3 d4 d5 done casp casn ennlux_core
 xfol    avdd avss casp casn outp outn vbn ennlux_follower
 
-* clocking: pin gate (enable = load or not done), buffer, comparator gate
-xclken  load      done    dvss avss dvdd dvdd clk_en    sky130_fd_sc_hd__nand2b_1
+* clocking: pin gate (enable = request or not done), buffer, comparator gate
+xclken  clk_req   done    dvss avss dvdd dvdd clk_en    sky130_fd_sc_hd__nand2b_1
 xclkpin clk       clk_en  dvss avss dvdd dvdd clk_gated sky130_fd_sc_hd__dlclkp_1
 xclkbuf clk_gated         dvss avss dvdd dvdd clk_logic sky130_fd_sc_hd__clkbuf_4
 xclkcmp clk_logic comp_en dvss avss dvdd dvdd clk_cmp   sky130_fd_sc_hd__dlclkp_1
-xcmp    dvdd dvss clk_cmp outp outn comp compb ennlux_strongarm
+xcmp    dvdd dvss avss clk_cmp outp outn comp compb ennlux_strongarm
+
+* clock request: comp_en, or load until an edge has taken the code
+* An edge counts as taken only if load was already high as it rose, which is
+* when the logic samples load, so a load that rises during a high phase waits
+* for the next edge. These cells follow the comparator so that its mismatch
+* draws stay as they were.
+xtkpls  clk_logic load    dvss avss dvdd dvdd taken_pulse sky130_fd_sc_hd__dlclkp_1
+xldinv  load              dvss avss dvdd dvdd load_n      sky130_fd_sc_hd__inv_1
+xtkset  taken_pulse taken_n dvss avss dvdd dvdd taken_s   sky130_fd_sc_hd__nand2b_1
+xtkhold load_n    taken_s dvss avss dvdd dvdd taken_n     sky130_fd_sc_hd__nand2b_1
+xldreq  load_n    taken_n dvss avss dvdd dvdd load_req_n  sky130_fd_sc_hd__nand2b_1
+xclkreq comp_en   load_req_n dvss avss dvdd dvdd clk_req  sky130_fd_sc_hd__nand2b_1
 
 * wire
 cwsp    sigp      avss 15f

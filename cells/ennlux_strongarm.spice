@@ -2,7 +2,11 @@
 * ennlux_strongarm.spice : PMOS-input StrongARM comparator with NOR latch
 * ---------------------------------------------------------------------------
 
-.subckt ennlux_strongarm vdd vss clk inp inn q qb
+.subckt ennlux_strongarm vdd vss sub clk inp inn q qb
+
+* sub is the p-substrate. Every NMOS body, both resistors' bodies and the
+* kit cells' VNB are on sub, so substrate currents return through the
+* substrate's pin and not through vss.
 
 * input filter, 15 ns with the pair's gates
 * It holds the channel's noise at the decision to about 0.3 LSB rms and keeps
@@ -10,15 +14,15 @@
 * each trial code before the first firing. The capacitor is large against
 * the pair's gate-drain overlap, so the kick that each decision leaves on
 * the filter is small by the next firing 60 ns later.
-xrfp    inp   filtp vss       sky130_fd_pr__res_high_po_0p69 l=10
-xrfn    inn   filtn vss       sky130_fd_pr__res_high_po_0p69 l=10
+xrfp    inp   filtp sub       sky130_fd_pr__res_high_po_0p69 l=10
+xrfn    inn   filtn sub       sky130_fd_pr__res_high_po_0p69 l=10
 xcfp    filtp vss             sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xcfn    filtn vss             sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * clock inversion
 * The tail and the reset switches run from clkb, so the comparator fires
 * on the rising edge of clk and rests in reset while clk is held low.
-xinv    clk   vss   vss   vdd   vdd   clkb  sky130_fd_sc_hd__inv_2
+xinv    clk   vss   sub   vdd   vdd   clkb  sky130_fd_sc_hd__inv_2
 
 * tail switch
 xmtail  tail  clkb  vdd   vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58
@@ -33,20 +37,20 @@ xmpp    outp  outn  dp    vdd sky130_fd_pr__pfet_01v8 w=6  l=0.3  ad=1.74  as=1.
 xmpn    outn  outp  dn    vdd sky130_fd_pr__pfet_01v8 w=6  l=0.3  ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 * cross-coupled NMOS
-xmnp    outp  outn  vss   vss sky130_fd_pr__nfet_01v8 w=3  l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xmnn    outn  outp  vss   vss sky130_fd_pr__nfet_01v8 w=3  l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
+xmnp    outp  outn  vss   sub sky130_fd_pr__nfet_01v8 w=3  l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
+xmnn    outn  outp  vss   sub sky130_fd_pr__nfet_01v8 w=3  l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * reset to vss
-xmrdp   dp    clkb  vss   vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmrdn   dn    clkb  vss   vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmrop   outp  clkb  vss   vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmron   outn  clkb  vss   vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmrdp   dp    clkb  vss   sub sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmrdn   dn    clkb  vss   sub sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmrop   outp  clkb  vss   sub sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmron   outn  clkb  vss   sub sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * NOR SR latch
 * Both regeneration nodes are low in reset, which is the hold state of a
 * NOR latch. With inp above inn, outn rises and drives q high.
-xnorq   outp  qb    vss   vss   vdd   vdd   q     sky130_fd_sc_hd__nor2_1
-xnorqb  outn  q     vss   vss   vdd   vdd   qb    sky130_fd_sc_hd__nor2_1
+xnorq   outp  qb    vss   sub   vdd   vdd   q     sky130_fd_sc_hd__nor2_1
+xnorqb  outn  q     vss   sub   vdd   vdd   qb    sky130_fd_sc_hd__nor2_1
 
 * wire
 cwclkb  clkb  vss   5f

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from ennlux_meas import ac, ground as ground_figures, pulse, search, symmetry as symmetry_figures, trim as trim_figures
+from ennlux_meas import ac, ground as ground_figures, hq as hq_figures, pulse, search, symmetry as symmetry_figures, trim as trim_figures
 from ennlux_meas.io import MeasurementError, finite, print_figure, read_wrdata
 
 # ---------------------------------------------------------------------------
@@ -26,13 +26,22 @@ PSRR_BAND      = (1e5, 1e9)
 RECOVERY_EVENT = 100e-9
 RECOVERY_SPE   = 300e-9
 
-# trim: search, trip sweep, forced codes
+# hq: events of their own runs, then the largest with an SPE either side
+HQ_EVENT          = 20e-9
+HQ_PHOTOELECTRONS = (50, 100, 150, 200, 300, 1000, 2000)
+HQ_LAST           = 3000
+HQ_LAST_EVENT     = 100e-9
+HQ_REFERENCE      = 20e-9
+HQ_SPE            = 600e-9
+HQ_SETTLE_MV      = 5.0
+HQ_IDLE           = (2e-9, 15e-9)
+
+# trim: search, then bisection of the trip point
 TRIM_START       = 0.84e-6
 TRIM_DONE        = 2.07e-6
-TRIM_SWEEP       = (2.12e-6, 5.06e-6)
+TRIM_BISECTION   = 2.12e-6
+TRIM_FIRINGS     = 8
 TRIM_FIRE_EVERY  = 60e-9
-TRIM_FORCED      = 5.08e-6
-TRIM_SLOT        = 20e-9
 DECISION_DELAY   = 10e-9
 
 # noise is checked while the logic waits at code 32 with the comparator idle,
@@ -41,8 +50,11 @@ TRIM_QUIET       = (0.30e-6, 0.82e-6)
 TRIM_SEARCH      = (0.84e-6, 2.04e-6)
 
 # The comparator's kickback rings on the outputs for about 10 ns after each
-# firing and its reset, so outputs are read just before a firing, where the
-# comparator itself samples them.
+# firing and its reset, so inputs are read just before a firing, where the
+# comparator itself samples them. The bisection reads the comparator's
+# filtered inputs, because a step can still lag there by 6 % (0.8 mV at
+# ss_cold) when the next firing samples. Settled, they lie within 0.03 mV
+# of the outputs, kickback memory included.
 READ_LEAD        = 0.5e-9
 
 # channel: first search with dark pulses, train, second search without
@@ -67,14 +79,17 @@ DARK_SPAN  = 15e-9
 # or the case has not been run.
 DARK_SEEN_MV = 40.0
 
-# ground: reset released, spur window after done
-GROUND_RELEASE = 0.21e-6
-GROUND_WINDOW  = (2.5e-6, 3.6e-6)
-GROUND_SETTLE  = 0.4e-6
+# ground: reset released, loaded code, spur windows with load high and low
+GROUND_RELEASE     = 50e-9
+GROUND_CODE        = 33
+GROUND_LOAD_WINDOW = (0.45e-6, 1.55e-6)
+GROUND_WINDOW      = (1.7e-6, 2.8e-6)
+GROUND_SETTLE      = 0.3e-6
+GROUND_LOAD_SETTLE = 0.1e-6
 
-# The edge that sets done precedes it by about 0.3 ns and may still be
-# rising there at a slow corner, so edges are counted from 2 ns after done.
-GROUND_HOLDOFF = 2e-9
+# load falls halfway through a high clock phase, and an edge under way there
+# may still be rising at a slow corner, so edges are counted from 2 ns after.
+GROUND_HOLDOFF     = 2e-9
 
 
 def run_folder():
@@ -140,6 +155,59 @@ def recovery(folder):
     print_figure("spe_peak_mv", 1e3 * pulse.peak(time, vdiff, before, (RECOVERY_SPE, RECOVERY_SPE + PEAK_SPAN)))
 
 
+def hq(folder):
+    rest = (HQ_REFERENCE - 15e-9, HQ_REFERENCE - 2e-9)
+    charges, peaks, anodes = [], [], []
+    for photoelectrons in HQ_PHOTOELECTRONS:
+        data = read_wrdata(folder / f"hq_{photoelectrons}.txt", ["time", "energy", "anode"])
+        time = data["time"]
+        before = (HQ_EVENT - 15e-9, HQ_EVENT - 2e-9)
+        peaks.append(1e3 * pulse.peak(time, data["energy"], before, (HQ_EVENT, time[-1])))
+        anodes.append(1e3 * hq_figures.excursion(
+            time, data["anode"], pulse.mean(time, data["anode"], *before), HQ_EVENT, time[-1]))
+        charges.append(photoelectrons * hq_figures.PHOTOELECTRON_PC)
+
+    # largest event, its SPEs and the power with the energy path on
+    names = ["time", "vdiff", "energy", "anode", "power"]
+    data = read_wrdata(folder / f"hq_{HQ_LAST}.txt", names)
+    time, vdiff = data["time"], data["vdiff"]
+    before = (HQ_LAST_EVENT - 15e-9, HQ_LAST_EVENT - 2e-9)
+    peaks.append(1e3 * pulse.peak(time, data["energy"], before, (HQ_LAST_EVENT, HQ_SPE)))
+    charges.append(HQ_LAST * hq_figures.PHOTOELECTRON_PC)
+    anode_rest = pulse.mean(time, data["anode"], *rest)
+    anode_mv = 1e3 * hq_figures.excursion(time, data["anode"], anode_rest, HQ_LAST_EVENT, HQ_SPE)
+    anodes.append(anode_mv)
+
+    baseline = pulse.mean(time, vdiff, *rest)
+    reference = pulse.peak(time, vdiff, rest, (HQ_REFERENCE, HQ_REFERENCE + PEAK_SPAN))
+    spe_before = (HQ_SPE - pulse.BASELINE_LEAD - pulse.BASELINE_SPAN, HQ_SPE - pulse.BASELINE_LEAD)
+    spe = pulse.peak(time, vdiff, spe_before, (HQ_SPE, HQ_SPE + PEAK_SPAN))
+    shift = pulse.mean(time, vdiff, *spe_before) - baseline
+    settle = hq_figures.settle_time(time, vdiff, baseline, HQ_SETTLE_MV / 1e3, HQ_LAST_EVENT, spe_before[0])
+
+    # energy path off
+    off = read_wrdata(folder / "hq_off.txt", ["time", "vdiff", "power"])
+    spe_off = pulse.peak(off["time"], off["vdiff"], rest, (HQ_REFERENCE, HQ_REFERENCE + PEAK_SPAN))
+
+    slope, intercept, deviation, rise = hq_figures.line_fit(charges, peaks)
+    for photoelectrons, peak in zip(HQ_PHOTOELECTRONS + (HQ_LAST,), peaks):
+        print_figure(f"energy_{photoelectrons}_mv", peak)
+    print_figure("gain_mv_pc", slope)
+    print_figure("intercept_mv", intercept)
+    print_figure("linearity_pct", deviation)
+    print_figure("min_rise_mv", rise)
+    print_figure("anode_mv", anode_mv)
+    print_figure("anode_max_mv", max(anodes))
+    print_figure("reference_spe_mv", 1e3 * reference)
+    print_figure("recovery_spe_mv", 1e3 * spe)
+    print_figure("recovery_peak_pct", 100 * abs(spe / reference - 1))
+    print_figure("recovery_shift_mv", 1e3 * abs(shift))
+    print_figure("settle_ns", 1e9 * settle)
+    print_figure("power_mw", 1e3 * pulse.mean(time, data["power"], *HQ_IDLE))
+    print_figure("power_off_mw", 1e3 * pulse.mean(off["time"], off["power"], *HQ_IDLE))
+    print_figure("spe_off_mv", 1e3 * spe_off)
+
+
 def bit_names():
     return [f"d{bit}" for bit in range(search.BITS)]
 
@@ -169,39 +237,40 @@ def trim(folder):
     time, supply = data["time"], data["supply"]
     injected = trim_figures.window_rms(time, data["vfilt"], *TRIM_QUIET)
 
-    # forced codes, each read just before the next is applied
-    outputs = {}
-    for slot in range(trim_figures.CODES):
-        instant = TRIM_FORCED + (slot + 1) * TRIM_SLOT - READ_LEAD
-        held = search.code_at(time, code, instant)
-        if held != slot:
-            raise MeasurementError(f"code {held} is held where {slot} was forced")
-        outputs[slot] = 1e3 * search.value_at(time, data["vdiff"], instant)
+    # trim codes as operating points, at the search's own temperature
+    table = read_wrdata(folder / "trim_codes.txt", ["code", "vdiff"])
+    outputs = trim_figures.code_outputs(table["code"], [1e3 * vdiff for vdiff in table["vdiff"]],
+                                        trim_figures.codes_to_read(searched))
 
-    # trip point from the sweep around the searched code
-    edges = [TRIM_SWEEP[0] + index * TRIM_FIRE_EVERY
-             for index in range(round((TRIM_SWEEP[1] - TRIM_SWEEP[0]) / TRIM_FIRE_EVERY) + 1)]
-    values = [1e3 * search.value_at(time, data["vdiff"], edge - READ_LEAD) for edge in edges]
+    # trip point from the bisection around the searched code, the first firing at the code itself
+    edges = [TRIM_BISECTION + index * TRIM_FIRE_EVERY for index in range(TRIM_FIRINGS)]
+    for edge in edges:
+        held = search.code_at(time, code, edge)
+        if held != searched:
+            raise MeasurementError(f"code {held} is held at the firing at {edge:g} s, not {searched}")
+    values = [1e3 * search.value_at(time, data["vfilt"], edge - READ_LEAD) for edge in edges]
     high = search.decisions(time, data["comp"], supply, [edge + DECISION_DELAY for edge in edges])
     try:
-        trip_mv = search.trip_point(values, high)
+        trip_mv, bracket_mv = trim_figures.bisection_trip(values, high)
     except MeasurementError as error:
         raise MeasurementError(
-            f"{error}; the sweep spans {min(values):.1f} to {max(values):.1f} mV around searched "
+            f"{error}; the bisection spans {min(values):.1f} to {max(values):.1f} mV around searched "
             f"code {searched}, so the search missed the trip point by more than that") from None
 
-    # searched code at the ends of the temperature range
+    # searched code at the ends of the temperature range, checked against the transient
     table = read_wrdata(folder / "trim_drift.txt", ["temperature", "vdiff"])
     readings = [(temperature, 1e3 * vdiff)
                 for temperature, vdiff in zip(table["temperature"], table["vdiff"])]
     own = search_temperature()
-    drift = trim_figures.drift(readings, own, outputs[searched])
+    transient_mv = 1e3 * search.value_at(time, data["vdiff"], edges[0] - READ_LEAD)
+    drift = trim_figures.drift(readings, own, transient_mv)
 
     result = trim_figures.figures(outputs, trip_mv, searched)
     changes = search.change_times(time, code)
     print_figure("searched_code", searched)
     print_figure("best_code", result["best_code"])
     print_figure("trip_mv", trip_mv)
+    print_figure("trip_bracket_mv", bracket_mv)
     print_figure("code_error_lsb", result["code_error_lsb"])
     print_figure("offset_mv", result["offset_mv"])
     # distance of the searched code's output from the trip point, at most 0.5 LSB when it rounds
@@ -304,49 +373,69 @@ def symmetry(folder):
 
 
 def ground_run(path):
-    """Spur, bounces and clock edges after done from one ground run."""
-    names = ["time", "vdiff", "avss", "dvss", "supply", "done", "clk_logic"] + bit_names()
+    """Spurs, bounces and clock edges with load high and then low, from one
+    ground run."""
+    names = ["time", "vdiff", "avss", "dvss", "supply", "done", "load", "clk_logic"] + bit_names()
     data = read_wrdata(path, names)
     first = next((index for index, t in enumerate(data["time"]) if t >= GROUND_RELEASE), None)
     if first is None:
         raise MeasurementError(f"{path}: the run ends before rst_n is released")
     data = {name: values[first:] for name, values in data.items()}
     time = data["time"]
+    load_start, load_stop = GROUND_LOAD_WINDOW
     start, stop = GROUND_WINDOW
+    half = min(data["supply"]) / 2
 
-    # search finished and settled ahead of the window
-    done = ground_figures.first_rise(time, data["done"], min(data["supply"]) / 2)
+    # code taken and settled ahead of the first window
+    done = ground_figures.first_rise(time, data["done"], half)
     code = search.codes(data["supply"], [data[name] for name in bit_names()])
-    last = max([done] + search.change_times(time, code))
-    if last > start - GROUND_SETTLE:
+    changes = search.change_times(time, code)
+    last = max([done] + [t for t in changes if t < load_start])
+    if last > load_start - GROUND_SETTLE:
         raise MeasurementError(
             f"the code last changes at {last * 1e6:.3f} us, less than "
-            f"{GROUND_SETTLE * 1e6:.1f} us ahead of the window at {start * 1e6:.2f} us")
+            f"{GROUND_SETTLE * 1e6:.2f} us ahead of the window at {load_start * 1e6:.2f} us")
+    if any(t >= load_start for t in changes):
+        raise MeasurementError(f"the code changes after {load_start * 1e6:.2f} us")
+    loaded = search.code_at(time, code, load_start)
+    if loaded != GROUND_CODE:
+        raise MeasurementError(f"the logic holds code {loaded}, not the loaded {GROUND_CODE}")
+
+    # load high through the first window, then low and settled ahead of the second
+    load_fall = ground_figures.first_fall(time, data["load"], half, load_start)
+    if load_fall < load_stop or load_fall > start - GROUND_LOAD_SETTLE:
+        raise MeasurementError(
+            f"load falls at {load_fall * 1e6:.3f} us, not between {load_stop * 1e6:.2f} and "
+            f"{(start - GROUND_LOAD_SETTLE) * 1e6:.2f} us")
+    if ground_figures.rising_edges(time, data["load"], 0.6 * half, 1.4 * half, load_fall) > 0:
+        raise MeasurementError(f"load rises again after {load_fall * 1e6:.3f} us")
 
     low, high = ground_figures.clock_levels(data["supply"])
     if ground_figures.rising_edges(time, data["clk_logic"], low, high, time[0], done) == 0:
-        raise MeasurementError("clk_logic has no rising edge during the search")
+        raise MeasurementError("clk_logic has no rising edge before done")
+
+    def ripple(name, window):
+        return 1e3 * ground_figures.peak_to_peak(time, data[name], *window)
 
     return {
-        "spur_mv":        1e3 * ground_figures.peak_to_peak(time, data["vdiff"], start, stop),
-        "clock_edges":    ground_figures.rising_edges(
-            time, data["clk_logic"], low, high, done + GROUND_HOLDOFF),
-        "avss_bounce_mv": 1e3 * ground_figures.peak_to_peak(time, data["avss"], start, stop),
-        "dvss_bounce_mv": 1e3 * ground_figures.peak_to_peak(time, data["dvss"], start, stop),
-        "searched_code":  search.code_at(time, code, start),
-        "done_us":        1e6 * done,
+        "spur_mv":             ripple("vdiff", GROUND_WINDOW),
+        "spur_load_mv":        ripple("vdiff", GROUND_LOAD_WINDOW),
+        "clock_edges":         ground_figures.rising_edges(
+            time, data["clk_logic"], low, high, load_fall + GROUND_HOLDOFF),
+        "clock_edges_load":    ground_figures.rising_edges(
+            time, data["clk_logic"], low, high, load_start, load_stop),
+        "avss_bounce_mv":      ripple("avss", GROUND_WINDOW),
+        "dvss_bounce_mv":      ripple("dvss", GROUND_WINDOW),
+        "avss_bounce_load_mv": ripple("avss", GROUND_LOAD_WINDOW),
+        "dvss_bounce_load_mv": ripple("dvss", GROUND_LOAD_WINDOW),
+        "loaded_code":         loaded,
+        "done_us":             1e6 * done,
+        "load_fall_us":        1e6 * load_fall,
     }
 
 
 def ground(folder):
     for name, value in ground_run(folder / "ground.txt").items():
-        print_figure(name, value)
-
-
-def ground_board(folder):
-    result = ground_run(folder / "ground_board.txt")
-    result["spur_board_mv"] = result.pop("spur_mv")
-    for name, value in result.items():
         print_figure(name, value)
 
 
@@ -362,8 +451,8 @@ BENCHES = {
     "channel":      channel,
     "dark":         dark,
     "symmetry":     symmetry,
+    "hq":           hq,
     "ground":       ground,
-    "ground_board": ground_board,
 }
 
 

@@ -25,7 +25,25 @@ def first_rise(time, value, level):
     above = np.nonzero(value >= level)[0]
     if above.size == 0:
         raise MeasurementError(f"the record never reaches {level:g}")
-    index = above[0]
+    return _crossing(time, value, level, above[0])
+
+
+def first_fall(time, value, level, start):
+    """First time after start that value falls through level, interpolated; it
+    must be above level at start."""
+    time, value = pulse.waveform(time, value)
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError(f"{start:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
+    if np.interp(start, time, value) <= level:
+        raise MeasurementError(f"the record is not above {level:g} at {start:g} s")
+    below = np.nonzero((time > start) & (value <= level))[0]
+    if below.size == 0:
+        raise MeasurementError(f"the record never falls to {level:g} after {start:g} s")
+    return _crossing(time, value, level, below[0])
+
+
+def _crossing(time, value, level, index):
+    """Time at which the segment ending at index passes level."""
     fraction = (level - value[index - 1]) / (value[index] - value[index - 1])
     return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
 

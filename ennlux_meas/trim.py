@@ -19,6 +19,10 @@ RANGE_SCALE  = 31.5 / 15.5
 MID_LOW      = 31
 MID_HIGH     = 32
 
+# The trip bisection spans about 2.8 LSB either side of the searched code,
+# so the codes within 4 of it hold the best code whenever it finds the trip.
+NEAR_CODES   = 4
+
 # Each value of the search's noise sequence is held 2 ns, far shorter than
 # the comparator's 15 ns input filter, so the noise is white where it counts.
 # Values change 0.3 ns after a multiple of the hold, clear of the clock edges.
@@ -33,13 +37,14 @@ PREDICT_POINTS = 2 ** 16
 COLD         = -20.0
 HOT          = 85.0
 
-# The drift deck's output at the search's own temperature must repeat the
-# search deck's forced-code output, or the two decks hold different circuits.
-# The transient reads each forced code 20 ns after it is applied, up to
-# 1.13 mV from the settled operating point in the 48 samples of a CI run,
-# while another mismatch draw moves the output by the untrimmed sigma (4 to
-# 46 mV). At ff_hot, where one LSB is 2.2 mV, the check may not tell a
-# neighbouring code apart.
+# The code deck's output at the searched code must repeat the search deck's
+# output there, or the two decks hold different circuits. The transient
+# reads it just before the first firing of the trip bisection, 0.01 to
+# 0.57 mV from the operating point in two samples each at tt and ss_cold
+# (forced codes read in the transient lay up to 1.13 mV from it in the 48
+# samples of a CI run), while another mismatch draw moves the output by the
+# untrimmed sigma (4 to 46 mV). At ff_hot, where one LSB is 2.2 mV, the
+# check may not tell a neighbouring code apart.
 DRIFT_CHECK_MV = 2.5
 
 
@@ -60,6 +65,49 @@ def forced_outputs(pairs):
     if not outputs:
         raise MeasurementError("no forced codes")
     return outputs
+
+
+def codes_to_read(searched):
+    """Codes that the trim figures read: both ends, the range and mid-scale
+    codes, and those near the searched code, in rising order."""
+    searched = _code(searched, "searched code")
+    near = range(max(0, searched - NEAR_CODES), min(CODES, searched + NEAR_CODES + 1))
+    return sorted({0, RANGE_LOW, MID_LOW, MID_HIGH, RANGE_HIGH, CODES - 1, *near})
+
+
+def code_outputs(codes, outputs_mv, wanted):
+    """{code: mV} from the code deck's table, which must hold each wanted
+    code once. A code is read to the nearest whole number, within 0.01."""
+    codes, outputs_mv = _values(codes, "code"), _values(outputs_mv, "code output")
+    if codes.size != outputs_mv.size:
+        raise MeasurementError(f"{outputs_mv.size} outputs for {codes.size} codes")
+    whole = np.round(codes)
+    if np.any(np.abs(codes - whole) > 0.01):
+        raise MeasurementError("a code read is not a whole number")
+    outputs = forced_outputs(zip(whole.astype(int).tolist(), outputs_mv.tolist()))
+    if len(outputs) != codes.size or sorted(outputs) != sorted(wanted):
+        raise MeasurementError(f"codes {sorted(outputs)} were read, not each of {sorted(wanted)} once")
+    return outputs
+
+
+def bisection_trip(values, decided_high):
+    """Trip point from firings taken in any order: halfway between the
+    highest input read low and the lowest read high.
+
+    Returns (trip point, bracket), the bracket being the lowest high less the
+    highest low. A bracket below zero means readings that overlap, whose
+    middle is still taken.
+    """
+    values = _values(values, "firing inputs")
+    if len(decided_high) != values.size or values.size < 2:
+        raise MeasurementError("values and decisions must be equal lists of two or more")
+    if not all(isinstance(high, (bool, np.bool_)) for high in decided_high):
+        raise MeasurementError(f"decisions {decided_high!r} are not all true or false")
+    high = np.asarray(decided_high, dtype=bool)
+    if high.all() or not high.any():
+        raise MeasurementError("the decisions never change across the bisection")
+    low_top, high_bottom = values[~high].max(), values[high].min()
+    return float((low_top + high_bottom) / 2), float(high_bottom - low_top)
 
 
 def best_code(outputs, trip_mv):
@@ -293,12 +341,12 @@ def drift(readings, search, forced_mv, tolerance=DRIFT_CHECK_MV):
     """Output offsets of the searched code at each temperature read.
 
     readings are (temperature, mV) pairs from the drift deck, one for each of
-    drift_temperatures(search), and forced_mv is the search deck's output at
-    the searched code. Returns the signed offsets by temperature, the check
-    against forced_mv and the largest magnitude away from the search.
+    drift_temperatures(search), and forced_mv is the search deck's transient
+    output at the searched code. Returns the signed offsets by temperature,
+    the check against forced_mv and the largest magnitude away from the search.
     """
     wanted = drift_temperatures(search)
-    forced_mv = _finite(forced_mv, "forced output")
+    forced_mv = _finite(forced_mv, "search deck's output")
     tolerance = _positive(tolerance, "check tolerance")
     offsets = {}
     try:
@@ -321,7 +369,7 @@ def drift(readings, search, forced_mv, tolerance=DRIFT_CHECK_MV):
     if abs(check) > tolerance:
         raise MeasurementError(
             f"the drift deck gives {offsets[wanted[0]]:.3f} mV at {wanted[0]:g} C where the search "
-            f"deck forced {forced_mv:.3f} mV, {check:+.3f} mV apart (at most {tolerance:g})")
+            f"deck read {forced_mv:.3f} mV, {check:+.3f} mV apart (at most {tolerance:g})")
     return {
         "offsets":         offsets,
         "check_mv":        check,

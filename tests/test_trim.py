@@ -87,6 +87,78 @@ def test_settle_clocks_garbled_fails(times):
 
 
 # ---------------------------------------------------------------------------
+# swept codes and trip bisection
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("searched, near", [(36, range(32, 41)), (2, range(0, 7)), (62, range(58, 64))])
+def test_codes_to_read_hold_the_figures_codes_and_the_searched_ones(searched, near):
+    assert trim.codes_to_read(searched) == sorted({0, 16, 31, 32, 47, 63, *near})
+
+
+@pytest.mark.parametrize("searched", [-1, 64, 3.5, "x"])
+def test_codes_to_read_garbled_code_fails(searched):
+    with pytest.raises(MeasurementError):
+        trim.codes_to_read(searched)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_code_outputs_known_answer_in_either_order(order):
+    codes = np.arange(64.0)[::order] + 1e-9
+    result = trim.code_outputs(codes, [mv for _, mv in outputs(30.0)][::order], range(64))
+    assert sorted(result) == list(range(64))
+    assert result[0] == pytest.approx(30.0 + 31.5 * LSB)
+    assert result[63] == pytest.approx(30.0 - 31.5 * LSB)
+
+
+@pytest.mark.parametrize("codes, mv", [
+    (np.arange(63.0), np.zeros(63)),
+    (np.append(np.arange(63.0), 62.0), np.zeros(64)),
+    (np.append(np.arange(63.0), 63.5), np.zeros(64)),
+    (np.arange(64.0), np.zeros(63)),
+    (np.arange(64.0), np.append(np.zeros(63), math.nan)),
+    (np.append(np.arange(64.0), 64.0), np.zeros(65)),
+    ([], []),
+    (["x"] * 64, np.zeros(64)),
+])
+def test_code_outputs_missing_or_garbled_fails(codes, mv):
+    with pytest.raises(MeasurementError):
+        trim.code_outputs(codes, mv, range(64))
+
+
+def test_code_outputs_other_codes_than_wanted_fail():
+    with pytest.raises(MeasurementError):
+        trim.code_outputs([0.0, 16.0, 31.0], [1.0, 2.0, 3.0], [0, 16, 32])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bisection_trip_between_nearest_low_and_high(order):
+    values = [0.0, 5.0, 1.9, 3.1, 2.4, 2.7][::order]
+    high = [value > 2.5 for value in [0.0, 5.0, 1.9, 3.1, 2.4, 2.7]][::order]
+    trip, bracket = trim.bisection_trip(values, high)
+    assert trip == pytest.approx(2.55)
+    assert bracket == pytest.approx(0.3)
+
+
+def test_bisection_trip_overlap_takes_the_middle():
+    trip, bracket = trim.bisection_trip([-4.0, 1.2, 1.0, 6.0], [False, False, True, True])
+    assert trip == pytest.approx(1.1)
+    assert bracket == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("values, high", [
+    ([0.0, 1.0, 2.0], [True, True, True]),
+    ([0.0, 1.0, 2.0], [False, False, False]),
+    ([0.0, 1.0], [False, True, True]),
+    ([0.0], [True]),
+    ([0.0, math.nan, 2.0], [False, True, True]),
+    ([0.0, "x", 2.0], [False, True, True]),
+    ([0.0, 1.0, 2.0], [0, 1, 1]),
+])
+def test_bisection_trip_without_both_decisions_or_garbled_fails(values, high):
+    with pytest.raises(MeasurementError):
+        trim.bisection_trip(values, high)
+
+
+# ---------------------------------------------------------------------------
 # noise injection
 # ---------------------------------------------------------------------------
 FREQUENCY = np.logspace(3, 12, 1801)
@@ -322,21 +394,22 @@ def test_drift_check_missing_or_garbled_fails(readings, forced):
 # ---------------------------------------------------------------------------
 # whole trim record
 # ---------------------------------------------------------------------------
-SUPPLY    = 1.8
-SEARCHED  = 36
-TRIP_MV   = 1.0
-QUIET_MV  = 2.0
+SUPPLY     = 1.8
+SEARCHED   = 36
+TRIP_MV    = 1.0
+QUIET_MV   = 2.0
 FIRE_EVERY = 60e-9
-CODE_SLOT  = 20e-9
-FORCED     = 5.08e-6
+BISECTION  = 2.12e-6
+FIRINGS    = 8
+
+# code deck: 0.3 mV above the transient at every code, and the drift rows
+# 0.2 mV above the transient at 27 C, then each end of the range
+OP_MV    = 0.3
+DRIFT_MV = {-20.0: -8.0, 85.0: 6.0}
 
 
 def forced_mv(code):
     return 30.0 - (code - 31.5) * LSB
-
-
-# drift deck: 0.2 mV off the forced code at 27 C, then each end of the range
-DRIFT_MV = {-20.0: -8.0, 85.0: 6.0}
 
 
 def write_drift_table(folder, rows):
@@ -344,33 +417,43 @@ def write_drift_table(folder, rows):
     (folder / "trim_drift.txt").write_text("\n".join(lines) + "\n")
 
 
-def write_trim_record(folder, searched=SEARCHED, dip_mv=-5.0, trip_mv=TRIP_MV):
-    """A trim run as the bench times it, with the comparator's kickback
-    ringing for 10 to 20 ns after every sweep firing, and each forced code
-    overshooting for its first 10 ns, then the drift deck's table."""
-    time = np.arange(0, 6.37e-6, 0.5e-9)
+def write_code_table(folder, codes):
+    lines = ["v-sweep code vdiff"] + [f"{c:.9e} {c:.9e} {(forced_mv(c) + OP_MV) * 1e-3:.9e}"
+                                      for c in codes]
+    (folder / "trim_codes.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_trim_record(folder, searched=SEARCHED, dip_mv=-5.0, trip_mv=TRIP_MV, lag=30e-9):
+    """A trim run as the bench times it: the search, then a bisection of the
+    input around the searched code, 6 mV first and 1.8 times less each
+    firing, with the comparator's kickback ringing on the outputs for 10 to
+    20 ns after every firing. The filtered inputs carry noise in the quiet
+    window and follow the outputs through a first-order lag after the
+    search (30 ns leaves 19 % of a step at the next firing), and the
+    comparator decides on them. Then the code deck's table and drift table."""
+    step = 0.5e-9
+    time = np.arange(0, 2.56e-6, step)
     code = np.full(time.size, 32)
     code[time >= 0.84e-6 + 50 * PERIOD] = searched
-    forced = time >= FORCED
-    slots = np.clip(((time - FORCED) // CODE_SLOT).astype(int), 0, 63)
-    code[forced] = slots[forced]
+    settled = np.array([forced_mv(c) for c in code])
 
-    vdiff = np.array([forced_mv(c) for c in code])
-    sweep = (time >= 2.10e-6) & (time < 5.07e-6)
-    vdiff[sweep] += 20.0 - 40.0 * (time[sweep] - 2.10e-6) / 2.96e-6
-    edges = np.arange(2.12e-6, 5.07e-6, FIRE_EVERY)
+    # each decision is taken on the filtered inputs and steps the outputs 5 ns later
+    edges = [BISECTION + index * FIRE_EVERY for index in range(FIRINGS)]
+    vdiff, filtered, comp = settled.copy(), settled.copy(), np.zeros(time.size)
+    shift, done = 0.0, 0
+    for point in range(1, time.size):
+        if done < FIRINGS and time[point] >= edges[done] + 5e-9:
+            high = filtered[np.searchsorted(time, edges[done]) - 1] > trip_mv
+            comp[(time >= edges[done] + 1e-9) & (time < edges[done] + FIRE_EVERY)] = SUPPLY * high
+            shift += (-1 if high else 1) * 6.0 / 1.8 ** done
+            done += 1
+        vdiff[point] = settled[point] + shift
+        filtered[point] = filtered[point - 1] + (vdiff[point] - filtered[point - 1]) * step / lag
     for edge in edges:
         vdiff[(time >= edge + 10e-9) & (time < edge + 20e-9)] += dip_mv
-    for slot in range(64):
-        start = FORCED + slot * CODE_SLOT
-        vdiff[(time >= start) & (time < start + 10e-9)] += dip_mv
 
-    comp = np.zeros(time.size)
-    for edge in edges:
-        high = np.interp(edge - 1e-9, time, vdiff) > trip_mv
-        comp[(time >= edge + 1e-9) & (time < edge + FIRE_EVERY)] = SUPPLY * high
-
-    vfilt = QUIET_MV * 1e-3 * np.sin(2 * np.pi * 25e6 * time)
+    noise = QUIET_MV * 1e-3 * np.sin(2 * np.pi * 25e6 * time)
+    vfilt = np.where(time < 2.07e-6, noise, filtered * 1e-3)
     columns = {"time": time, "vdiff": vdiff * 1e-3, "vfilt": vfilt,
                "supply": np.full(time.size, SUPPLY), "comp": comp}
     for bit in range(6):
@@ -383,6 +466,7 @@ def write_trim_record(folder, searched=SEARCHED, dip_mv=-5.0, trip_mv=TRIP_MV):
     spectrum = np.column_stack([FREQUENCY, output, np.full(FREQUENCY.size, density)])
     np.savetxt(folder / "trim_noise.txt", spectrum, fmt="%.9g", header="frequency output input",
                comments="")
+    write_code_table(folder, trim.codes_to_read(searched))
     write_drift_table(folder, [(27.0, forced_mv(searched) + 0.2), *DRIFT_MV.items()])
 
 
@@ -393,16 +477,20 @@ def run_trim(folder, capsys):
             (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
 
 
-def test_trim_record_reads_forced_codes_clear_of_the_kickback(tmp_path, capsys):
+def test_trim_record_reads_the_bisection_clear_of_the_kickback(tmp_path, capsys):
     write_trim_record(tmp_path)
     figures = run_trim(tmp_path, capsys)
     assert figures["searched_code"] == SEARCHED
     assert figures["best_code"] == SEARCHED
     assert figures["code_error_lsb"] == 0
-    assert figures["offset_mv"] == pytest.approx(abs(forced_mv(SEARCHED)), abs=0.01)
-    assert figures["trip_mv"] == pytest.approx(TRIP_MV, abs=0.5)
+    assert figures["offset_mv"] == pytest.approx(abs(forced_mv(SEARCHED) + OP_MV), abs=1e-6)
+    assert figures["trip_mv"] == pytest.approx(TRIP_MV, abs=0.1)
+    assert 0 < figures["trip_bracket_mv"] < 0.3
+    assert figures["residual_lsb"] == pytest.approx(
+        abs(forced_mv(SEARCHED) + OP_MV - figures["trip_mv"]) / LSB, rel=1e-5)
+    assert figures["end_half_range_mv"] == pytest.approx(31.5 * LSB, rel=1e-6)
     assert figures["settle_clocks"] == 50
-    assert figures["untrimmed_mv"] == pytest.approx(30.0, abs=0.01)
+    assert figures["untrimmed_mv"] == pytest.approx(30.0 + OP_MV, abs=1e-6)
     assert figures["noise_injected_mv"] == pytest.approx(QUIET_MV / math.sqrt(2), rel=0.01)
     assert figures["noise_rms_mv"] == pytest.approx(
         3e-9 * 200.0 * math.sqrt(math.pi / 2 * 13e6), rel=0.01)
@@ -458,10 +546,58 @@ def test_trim_record_code_error_either_side(tmp_path, capsys, searched, error):
     assert run_trim(tmp_path, capsys)["code_error_lsb"] == error
 
 
-def test_trim_record_trip_outside_the_sweep_fails(tmp_path):
+@pytest.mark.parametrize("trip_mv", [-3.0, 4.0])
+def test_trim_record_bisection_reads_the_filtered_inputs(tmp_path, capsys, trip_mv):
+    # A 60 ns lag leaves 37 % of each step at the next firing, so outputs
+    # read there would put the trip point a millivolt or more away.
+    write_trim_record(tmp_path, trip_mv=trip_mv, lag=60e-9)
+    figures = run_trim(tmp_path, capsys)
+    assert 0 < figures["trip_bracket_mv"] < 2.0
+    assert figures["trip_mv"] == pytest.approx(trip_mv, abs=figures["trip_bracket_mv"] / 2 + 1e-3)
+
+
+@pytest.mark.parametrize("trip_mv", [80.0, -80.0])
+def test_trim_record_trip_outside_the_bisection_fails(tmp_path, trip_mv):
     from ennlux_meas import __main__ as benches
-    write_trim_record(tmp_path, trip_mv=80.0)
+    write_trim_record(tmp_path, trip_mv=trip_mv)
     with pytest.raises(MeasurementError, match="missed the trip point"):
+        benches.trim(tmp_path)
+
+
+@pytest.mark.parametrize("codes", [
+    [code for code in range(64) if code != 47],
+    trim.codes_to_read(SEARCHED)[:-1],
+    [*trim.codes_to_read(SEARCHED), 36],
+    range(64),
+])
+def test_trim_record_codes_other_than_the_figures_codes_fail(tmp_path, codes):
+    from ennlux_meas import __main__ as benches
+    write_trim_record(tmp_path)
+    write_code_table(tmp_path, codes)
+    with pytest.raises(MeasurementError):
+        benches.trim(tmp_path)
+
+
+def test_trim_record_without_code_sweep_fails(tmp_path):
+    from ennlux_meas import __main__ as benches
+    write_trim_record(tmp_path)
+    (tmp_path / "trim_codes.txt").unlink()
+    with pytest.raises(MeasurementError):
+        benches.trim(tmp_path)
+
+
+def test_trim_record_code_lost_during_the_bisection_fails(tmp_path):
+    from ennlux_meas import __main__ as benches
+    write_trim_record(tmp_path)
+    path = tmp_path / "trim.txt"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        if float(row[0]) >= BISECTION + 4 * FIRE_EVERY - 5e-9:
+            row[header.index("d0")] = f"{SUPPLY - float(row[header.index('d0')]):g}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(MeasurementError, match="is held at the firing"):
         benches.trim(tmp_path)
 
 

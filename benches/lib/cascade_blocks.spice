@@ -41,7 +41,7 @@ vtestp  sigp    sigp_t  dc 0 ac 0.5
 vtestn  sign    sign_t  dc 0 ac -0.5
 xcore   avdd 0 dvdd 0 sigp_t sign_t trimp trimn vctrl vbn d0 d1 d2 d3 d4 d5 done casp casn ennlux_core
 xfol    avdd 0 casp casn outp outn vbn ennlux_follower
-xcmp    dvdd 0 clk outp outn comp compb ennlux_strongarm
+xcmp    dvdd 0 0 clk outp outn comp compb ennlux_strongarm
 clp     outp    0       0.5p
 cln     outn    0       0.5p
 cwsp    sigp    0       15f
