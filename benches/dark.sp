@@ -68,9 +68,13 @@ xburst2 cathode cell    sipm_avalanche t0=5.41u
 * ---------------------------------------------------------------------------
 * DUT
 * ---------------------------------------------------------------------------
-xdut    avdd 0 dvdd 0 in vctrl ibias clk load clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb ennlux_channel
+xdut    avdd 0 dvdd 0 in vctrl ibias clk load clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb hq_en eoutp eoutn ennlux_channel
 clp     outp    0       0.5p
 cln     outn    0       0.5p
+clep    eoutp   0       0.5p
+clen    eoutn   0       0.5p
+vhq     hq_s    0       {vdd}
+rhq     hq_s    hq_en   1k
 
 xlogic  dvdd 0 clk_logic rst_n comp load ci ci ci ci ci ci d0 d1 d2 d3 d4 d5 comp_en done
 +       ennlux_sar_logic supply={vdd}

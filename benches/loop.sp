@@ -8,6 +8,8 @@ Ennlux loop: regulation loop gain of the current buffer by Tian probe
 * ---------------------------------------------------------------------------
 .include $ROOT/cells/ennlux_bias.spice
 .include $ROOT/cells/ennlux_rcg.spice
+.include $ROOT/cells/ennlux_overflow.spice
+.include $ROOT/cells/ennlux_energy.spice
 .include $ROOT/benches/lib/sipm.spice
 
 * ---------------------------------------------------------------------------
@@ -27,7 +29,7 @@ iin     0       in      dc 0 ac 0
 * DUT
 * ---------------------------------------------------------------------------
 xbias   vdd     0       ibias   vbn     ennlux_bias
-xrcg    vddrcg  0       in      sigp    sign    trimp   trimn   vbn
+xrcg    vddrcg  0       in      dum     sigp    sign    trimp   trimn   vbn
 +       gsiga   gsigb   gduma   gdumb   ennlux_rcg
 
 * first gain stage's input

@@ -52,9 +52,13 @@ xspe    cathode cell    sipm_avalanche t0=300n
 * ---------------------------------------------------------------------------
 * channel
 * ---------------------------------------------------------------------------
-xdut    avdd 0 dvdd 0 in vctrl ibias clk load clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb ennlux_channel
+xdut    avdd 0 dvdd 0 in vctrl ibias clk load clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb hq_en eoutp eoutn ennlux_channel
 clp     outp    0       0.5p
 cln     outn    0       0.5p
+clep    eoutp   0       0.5p
+clen    eoutn   0       0.5p
+vhq     hq_s    0       {vdd}
+rhq     hq_s    hq_en   1k
 
 * ---------------------------------------------------------------------------
 * control

@@ -18,12 +18,16 @@
 * it, and rst_n clears done, which opens it for a new search.
 
 .subckt ennlux_channel avdd avss dvdd dvss in vctrl ibias clk load clk_logic comp_en
-+ d0 d1 d2 d3 d4 d5 done outp outn comp compb
++ d0 d1 d2 d3 d4 d5 done outp outn comp compb hq_en eoutp eoutn
 
 xbias   avdd avss ibias vbn ennlux_bias
-xrcg    avdd avss in sigp sign trimp trimn vbn gsig gsig gdum gdum ennlux_rcg
+xrcg    avdd avss in dum sigp sign trimp trimn vbn gsig gsig gdum gdum ennlux_rcg
 xcore   avdd avss dvdd dvss sigp sign trimp trimn vctrl vbn d0 d1 d2 d3 d4 d5 done casp casn ennlux_core
 xfol    avdd avss casp casn outp outn vbn ennlux_follower
+
+* second range
+xov     avdd avss in dum gsig gsig gdum vbn hq_en slp sln ennlux_overflow
+xen     avdd avss vbn hq_en slp sln eoutp eoutn ennlux_energy
 
 * clocking: pin gate (enable = request or not done), buffer, comparator gate
 xclken  clk_req   done    dvss avss dvdd dvdd clk_en    sky130_fd_sc_hd__nand2b_1

@@ -18,7 +18,7 @@
 * and a code found at -20 C drifted by about 12 % of the untrimmed offset at
 * 85 C. The tap's 295 ohm gives an LSB of about 5 mV at the outputs at tt.
 
-.subckt ennlux_rcg vdd vss in sigp sign trimp trimn vbn gsig_a gsig_b gdum_a gdum_b
+.subckt ennlux_rcg vdd vss in dum sigp sign trimp trimn vbn gsig_a gsig_b gdum_a gdum_b
 
 * ---------------------------------------------------------------------------
 * PMOS gate bias

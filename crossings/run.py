@@ -28,6 +28,8 @@ BENCHES = [
     ("cascade",  "core, bandwidth"),
     ("gain",     "core, gain against Vctrl"),
     ("trim",     "trim DAC, comparator and search, two mismatch samples"),
+    ("hq",       "overflow sink and energy path, scintillation events"),
+    ("hq_rest",  "overflow sink at rest, two mismatch samples"),
 ]
 
 

@@ -435,3 +435,106 @@ wrote, run by hand with ngspice.
    stopped because the core's GDS was missing. The target now builds all
    that the channel bench simulates (logic, DAC check, GDS and model).
 
+
+10. Second range
+----------------
+
+10.1 Overflow loop unstable through the hand-over
+   The first overflow amplifier was a pair on gsig and gdum with its gsig
+   device ten times wider, a 600 uA pull-down setting the threshold, and a
+   drive diode at 1/20 of the sink. Its loop had -34 to -57 degrees of
+   margin from 0.25 to 3 mA, and the hq events showed limit cycles, an
+   anode undershoot of 89 mV and 77 % nonlinearity. The gain from gsig to
+   the sink's current near the threshold was far above the common gate's
+   3 mS, and the drive diode's pole falls with the drive current, to 10 to
+   30 MHz at the start of the hand-over. The regulation amplifier, which
+   integrates above about 20 MHz, sits in the same loop (signoff/attempts,
+   hq_loop attempt 1).
+
+10.2 Sink on at rest at ff_hot
+   A symmetric pair with a pull-down current for the threshold and a fast
+   path from the anode held the events better (31 degrees at 12 mA, 3.6 %
+   linearity and 101 mV of anode at tt), but the sink drew 47 to 70 uA at
+   rest at ff_hot, which moved the timing outputs by -210 to -260 mV. The
+   threshold was a PMOS mirror's current against an NMOS current, and
+   their ratio moves with the corner. A pull-down large enough for ff_hot
+   kept the sink off at every current at tt and ss_cold (hq_loop
+   attempt 2). Both sides of the pair are now mirrored into the drive
+   node, one sourcing and one sinking, so that they cancel at rest, and a
+   300 uA current sets the threshold. The sink draws at most 0.16 uA at
+   rest at ff_hot in four samples.
+
+10.3 Overflow sink short of 12 mA, anode 240 mV
+   With the robust threshold the sink takes 6.4 mA at most as a steady
+   current at tt, so the hq_loop bench's 12 mA leaves the anode at 4.7 V
+   and no margin can be read. In the 3000 photoelectron event the drive
+   saturates and the anode rises 242 mV at tt. A larger gain from gsig to
+   the sink's current gives the range but makes the loop unstable. A
+   scratch bench with an ideal transconductance from gsig to the sink in
+   the channel gave 54 degrees at 97 MHz for 5 mS and 35 degrees at
+   235 MHz for 20 mS, while 12 mA within the 0.8 V that gsig can fall
+   needs at least 15 mS. With gsig as the sensed signal the regulation
+   amplifier's integration and the sensor's phase leave the 60 degree row
+   out of reach (hq_loop attempt 3). A transconductance from the anode
+   itself with a dominant pole near 40 MHz would avoid the amplifier's
+   integration, at the cost of an anode threshold, which the review of the
+   plan ruled out (Design review, G2).
+
+10.4 Energy linearity 6.6 % at tt
+   The energy peak over charge is 0.29 mV/pC for events below the
+   hand-over and 0.31 mV/pC above 1000 photoelectrons. Charge that waits
+   on the sensor while the drive saturates reaches the loads later, and the
+   slices of the common gate and of the sink are different devices. A
+   stronger fast path (800 uA) raised the anode to 458 mV, and a weaker
+   threshold moved the error to ss_cold. The row stays open with its
+   figure.
+
+10.5 Slices of 2.4 um carried 14 % too little
+   A common-gate slice of one hundredth of the 240 um device, 2.4 um wide,
+   carried 14 % less than its share in the models, because narrow devices
+   have a higher threshold. The common gate is now taken as 30 units of
+   8 um and each slice as one unit, which match within 1 %, so N is 31.
+
+10.6 The sink's slice at its own drain voltage
+   A bare slice of the sink would sit about 1 V above the anode and carry
+   15 to 19 % too much (Design review, G3). The sink and its slice are both
+   stacks on one cascode bias, so their bottom drains sit within 6 mV of
+   each other at 15 mA.
+
+10.7 Energy peaks read as magnitudes
+   The first hq measurement took each energy peak as the largest value
+   above the baseline, so an energy output that fell read as a peak of
+   zero, and the planted slice fault passed the rising row. Each peak is now
+   the largest departure from the baseline with its sign.
+
+11. Repairs of the channel with split supplies
+----------------------------------------------
+
+11.1 clock_spur 1.54 mV with load held high
+   With 1 nH and 0.1 ohm in every supply pin and in the anode pin, the
+   sensor returned on the board side of avss and no die-side decoupling,
+   load held high after done kept the clock passing the pin gate, whose
+   enable was load or not done. dvss bounced 15 mV and the spur was
+   0.79 mV at tt and 1.54 mV at ss_cold. The gate's request is now comp_en,
+   or load until one clock edge has taken the code, so load held high
+   passes exactly one edge. The spur is 0.30 mV at tt and 0.45 mV at
+   ss_cold with load high.
+
+11.2 Ground bench's done too close to its window
+   Starting from a loaded code, done rose at 0.10 us and the first post run
+   refused the record because the code must settle 0.4 us ahead of the
+   window. The settle time is now 0.3 us, which still leaves 0.35 us.
+
+11.3 Trim bench at 196 s a run
+   The trim bench's deck ran a 2.96 us trip sweep and forced all 64 codes
+   one a clock after the search. The forced codes are now operating points
+   on the same sample (only the codes that the figures read), and the trip
+   point is found by bisection of the input current over eight firings.
+   A run at tt takes 78 to 85 s instead of 196 to 200 s, with the same
+   codes and offsets within 0.6 mV on the same samples.
+
+11.4 Bisection brackets that did not overlap at ss_cold
+   Read on the outputs, the bisection gave 7.32 mV with 8 firings and
+   7.52 mV with 10 in one ss_cold sample, because a step still lags by
+   about 6 % at the comparator's filter when the next firing samples. The
+   trip is now read on the comparator's filtered inputs.

@@ -162,7 +162,7 @@ def hq(folder):
         data = read_wrdata(folder / f"hq_{photoelectrons}.txt", ["time", "energy", "anode"])
         time = data["time"]
         before = (HQ_EVENT - 15e-9, HQ_EVENT - 2e-9)
-        peaks.append(1e3 * pulse.peak(time, data["energy"], before, (HQ_EVENT, time[-1])))
+        peaks.append(1e3 * hq_figures.signed_peak(time, data["energy"], before, (HQ_EVENT, time[-1])))
         anodes.append(1e3 * hq_figures.excursion(
             time, data["anode"], pulse.mean(time, data["anode"], *before), HQ_EVENT, time[-1]))
         charges.append(photoelectrons * hq_figures.PHOTOELECTRON_PC)
@@ -172,7 +172,7 @@ def hq(folder):
     data = read_wrdata(folder / f"hq_{HQ_LAST}.txt", names)
     time, vdiff = data["time"], data["vdiff"]
     before = (HQ_LAST_EVENT - 15e-9, HQ_LAST_EVENT - 2e-9)
-    peaks.append(1e3 * pulse.peak(time, data["energy"], before, (HQ_LAST_EVENT, HQ_SPE)))
+    peaks.append(1e3 * hq_figures.signed_peak(time, data["energy"], before, (HQ_LAST_EVENT, HQ_SPE)))
     charges.append(HQ_LAST * hq_figures.PHOTOELECTRON_PC)
     anode_rest = pulse.mean(time, data["anode"], *rest)
     anode_mv = 1e3 * hq_figures.excursion(time, data["anode"], anode_rest, HQ_LAST_EVENT, HQ_SPE)
@@ -185,7 +185,9 @@ def hq(folder):
     shift = pulse.mean(time, vdiff, *spe_before) - baseline
     settle = hq_figures.settle_time(time, vdiff, baseline, HQ_SETTLE_MV / 1e3, HQ_LAST_EVENT, spe_before[0])
 
-    # energy path off
+    # an SPE at rest with the energy path on and off
+    on = read_wrdata(folder / "hq_on.txt", ["time", "vdiff"])
+    spe_on = pulse.peak(on["time"], on["vdiff"], rest, (HQ_REFERENCE, HQ_REFERENCE + PEAK_SPAN))
     off = read_wrdata(folder / "hq_off.txt", ["time", "vdiff", "power"])
     spe_off = pulse.peak(off["time"], off["vdiff"], rest, (HQ_REFERENCE, HQ_REFERENCE + PEAK_SPAN))
 
@@ -205,6 +207,7 @@ def hq(folder):
     print_figure("settle_ns", 1e9 * settle)
     print_figure("power_mw", 1e3 * pulse.mean(time, data["power"], *HQ_IDLE))
     print_figure("power_off_mw", 1e3 * pulse.mean(off["time"], off["power"], *HQ_IDLE))
+    print_figure("spe_on_mv", 1e3 * spe_on)
     print_figure("spe_off_mv", 1e3 * spe_off)
 
 

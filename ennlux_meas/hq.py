@@ -38,6 +38,16 @@ def line_fit(charges, peaks):
     return float(slope), float(intercept), float(100 * deviation.max()), float(rise)
 
 
+def signed_peak(time, value, baseline_window, peak_window):
+    """Largest departure from the baseline's mean within peak_window, with
+    its sign, so that a pulse of the wrong polarity reads negative."""
+    time, value = pulse.waveform(time, value)
+    baseline = pulse.mean(time, value, *baseline_window)
+    _, values = pulse.window_samples(time, value, *peak_window)
+    deviation = values - baseline
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
 def settle_time(time, value, reference, tolerance, start, stop):
     """Time from start at which value is back within tolerance of reference
     for good, up to stop. Zero if it never leaves; an error if it is still

@@ -91,9 +91,18 @@ def input_resistance(path, at_frequency=1e6):
     raise MeasurementError(f"{path}: {at_frequency:g} Hz is outside the sweep")
 
 
-def main():
+def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        if argv == ["hq"]:
+            frequency, gain = loop_gain(folder / "hq_loop_v.dat", folder / "hq_loop_i.dat")
+            margin, crossing = phase_margin(frequency, gain)
+            print_figure("pm_deg", margin)
+            print_figure("unity_mhz", crossing / 1e6)
+            print_figure("dc_gain", abs(gain[0]))
+            return 0
+        if argv:
+            raise MeasurementError(f"unknown loop {' '.join(argv)}")
         for side in ("signal", "dummy"):
             frequency, gain = loop_gain(folder / f"loop_{side}_v.dat", folder / f"loop_{side}_i.dat")
             margin, crossing = phase_margin(frequency, gain)
@@ -108,4 +117,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -68,6 +68,24 @@ def test_line_fit_refuses_bad_input(charges, peaks):
         hq.line_fit(charges, peaks)
 
 
+@pytest.mark.parametrize("height", [0.004, -0.004])
+def test_signed_peak_keeps_the_sign(height):
+    time = np.linspace(0, 250e-9, 2501)
+    value = 0.3 + event(time, 20e-9, height) + 0.001 * (time > 200e-9)
+    assert hq.signed_peak(time, value, (5e-9, 18e-9), (20e-9, 250e-9)) == pytest.approx(height, rel=1e-3)
+
+
+def test_hq_reads_a_falling_energy_output_as_negative(tmp_path, capsys):
+    tables(tmp_path)
+    path = tmp_path / "hq_50.txt"
+    time, energy, anode = np.loadtxt(path, skiprows=1, unpack=True)
+    write(path, ["time", "energy", "anode"], [time, 0.02 - (energy - 0.01), anode])
+    bench.hq(tmp_path)
+    result = figures(capsys)
+    assert result["energy_50_mv"] == pytest.approx(-0.33 * 8, rel=1e-2)
+    assert result["min_rise_mv"] < 0
+
+
 # ---------------------------------------------------------------------------
 # settling and excursion
 # ---------------------------------------------------------------------------
@@ -133,6 +151,7 @@ def tables(folder, gain=0.33, spe_after=0.090, shift=0.0):
           [time, vdiff, energy, anode, power])
 
     time = np.linspace(0, 100e-9, 1001)
+    write(folder / "hq_on.txt", ["time", "vdiff"], [time, 0.002 + spe(time, bench.HQ_REFERENCE, 0.088)])
     write(folder / "hq_off.txt", ["time", "vdiff", "power"],
           [time, 0.002 + spe(time, bench.HQ_REFERENCE, 0.085), np.full_like(time, 12.5e-3)])
 
@@ -154,6 +173,7 @@ def test_hq_figures_of_known_tables(tmp_path, capsys):
     assert result["recovery_shift_mv"] == pytest.approx(3, abs=0.2)
     assert result["power_mw"] == pytest.approx(14.0)
     assert result["power_off_mw"] == pytest.approx(12.5)
+    assert result["spe_on_mv"] == pytest.approx(88, rel=1e-2)
     assert result["spe_off_mv"] == pytest.approx(85, rel=1e-2)
     # the event's 500 mV peak falls with 30 ns, so it is within 5 mV after 152.5 ns
     time = np.linspace(0, 1e-6, 200001)

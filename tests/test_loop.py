@@ -188,7 +188,7 @@ def test_main_prints_both_margins(monkeypatch, capsys):
         voltage, current = write_runs(f"loop_run/loop_{side}", gain)
     write_input(folder / "loop_input.dat", 5.0)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert loop.main() == 0
+    assert loop.main([]) == 0
     figures = dict(
         (name.strip(), float(value)) for name, value in
         (line.split("=") for line in capsys.readouterr().out.splitlines())
@@ -202,4 +202,25 @@ def test_main_fails_without_files(monkeypatch):
     folder = CASES / "loop_empty"
     folder.mkdir(exist_ok=True)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert loop.main() == 1
+    assert loop.main([]) == 1
+    assert loop.main(["hq"]) == 1
+
+
+def test_main_prints_the_overflow_margin(monkeypatch, capsys):
+    folder = CASES / "hq_loop_run"
+    folder.mkdir(exist_ok=True)
+    gain, _, _ = two_pole_loop(62, 3.0)
+    write_runs("hq_loop_run/hq_loop", gain)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert loop.main(["hq"]) == 0
+    figures = dict(
+        (name.strip(), float(value)) for name, value in
+        (line.split("=") for line in capsys.readouterr().out.splitlines())
+    )
+    assert figures["pm_deg"] == pytest.approx(62, abs=0.5)
+    assert "pm_signal_deg" not in figures
+
+
+def test_main_refuses_an_unknown_loop(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    assert loop.main(["sink"]) == 1

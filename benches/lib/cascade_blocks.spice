@@ -36,13 +36,17 @@ xsipm   cathode in      cell    sipm
 
 * blocks
 xbias   avdd 0 ibias vbn ennlux_bias
-xrcg    avdd 0 in sigp sign trimp trimn vbn gsig gsig gdum gdum ennlux_rcg
+xrcg    avdd 0 in dum sigp sign trimp trimn vbn gsig gsig gdum gdum ennlux_rcg
 vtestp  sigp    sigp_t  dc 0 ac 0.5
 vtestn  sign    sign_t  dc 0 ac -0.5
 xcore   avdd 0 dvdd 0 sigp_t sign_t trimp trimn vctrl vbn d0 d1 d2 d3 d4 d5 done casp casn ennlux_core
 xfol    avdd 0 casp casn outp outn vbn ennlux_follower
+xov     avdd 0 in dum gsig gsig gdum vbn hi slp sln ennlux_overflow
+xen     avdd 0 vbn hi slp sln eoutp eoutn ennlux_energy
 xcmp    dvdd 0 0 clk outp outn comp compb ennlux_strongarm
 clp     outp    0       0.5p
 cln     outn    0       0.5p
+clep    eoutp   0       0.5p
+clen    eoutn   0       0.5p
 cwsp    sigp    0       15f
 cwsn    sign    0       15f

@@ -1,14 +1,17 @@
 * ---------------------------------------------------------------------------
 * channel_static.spice : channel with a loaded code and no logic
 * ---------------------------------------------------------------------------
-* The bench adds the sensor's avalanches (node cathode, node cell) and its
-* own control section. The code is held at mid-scale (32) through 1 kohm.
+* The bench adds the sensor's avalanches (node cathode, node cell, and node
+* group for a group of ngroup cells) and its own control section. The code
+* is held at mid-scale (32) through 1 kohm, and hq_en is high unless the
+* bench sets hqen to 0.
 
 .include $ROOT/benches/lib/sipm.spice
 .include $ROOT/cells/ennlux_core.spice
 .include $ROOT/cells/ennlux_channel.spice
 
 * supplies and references
+.param hqen = 1
 vsup    avdd_s  0       {vdd}
 rsup    avdd_s  avdd    0.5
 cdec    avdd    0       1n
@@ -36,10 +39,15 @@ rd4     0       d4      1k
 rd5     hi      d5      1k
 rdone   hi      done    1k
 
-* sensor
+* sensor; a group of one unfired cell is the passive sensor
+.param ngroup = 1
 xsup    cathode 0       sipm_supply
-xsipm   cathode in      cell    sipm
+xsipm   cathode in      cell    group   sipm_group ngroup={ngroup}
 
-xdut    avdd 0 dvdd 0 in vctrl ibias clk load clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb ennlux_channel
+xdut    avdd 0 dvdd 0 in vctrl ibias clk load clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb hq_en eoutp eoutn ennlux_channel
 clp     outp    0       0.5p
 cln     outn    0       0.5p
+clep    eoutp   0       0.5p
+clen    eoutn   0       0.5p
+vhq     hq_s    0       {hqen*vdd}
+rhq     hq_s    hq_en   1k

@@ -27,9 +27,13 @@ xsup    cathode 0       sipm_supply
 xsipm   cathode in      cell    sipm
 
 * channel and its loads
-xdut    avdd 0 dvdd 0 in vctrl ibias clk load clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb ennlux_channel
+xdut    avdd 0 dvdd 0 in vctrl ibias clk load clk_logic comp_en d0 d1 d2 d3 d4 d5 done outp outn comp compb hq_en eoutp eoutn ennlux_channel
 clp     outp    0       0.5p
 cln     outn    0       0.5p
+clep    eoutp   0       0.5p
+clen    eoutn   0       0.5p
+vhq     hq_s    0       {vdd}
+rhq     hq_s    hq_en   1k
 
 * bench cells
 xdone   done 0 0 dvdd dvdd done_b sky130_fd_sc_hd__inv_1
