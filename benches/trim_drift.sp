@@ -64,5 +64,21 @@ foreach temperature $temperatures
   set appendwrite
   unset wr_vecnames
 end
+
+* searched code at the search's temperature with hq_en high, then low
+unset appendwrite
+set wr_vecnames
+option temp=$search
+op
+let hq = 1
+let vdiff = v(outp) - v(outn)
+wrdata trim_hq.txt hq vdiff
+set appendwrite
+unset wr_vecnames
+alter vhq dc = 0
+op
+let hq = 0
+let vdiff = v(outp) - v(outn)
+wrdata trim_hq.txt hq vdiff
 .endc
 .end

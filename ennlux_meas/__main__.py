@@ -268,6 +268,12 @@ def trim(folder):
     transient_mv = 1e3 * search.value_at(time, data["vdiff"], edges[0] - READ_LEAD)
     drift = trim_figures.drift(readings, own, transient_mv)
 
+    # searched code with hq_en high, then low
+    table = read_wrdata(folder / "trim_hq.txt", ["hq", "vdiff"])
+    if table["hq"] != [1.0, 0.0]:
+        raise MeasurementError(f"trim_hq.txt holds hq_en levels {table['hq']}, not 1 then 0")
+    hq_on_mv, hq_off_mv = (1e3 * vdiff for vdiff in table["vdiff"])
+
     result = trim_figures.figures(outputs, trip_mv, searched)
     changes = search.change_times(time, code)
     print_figure("searched_code", searched)
@@ -298,6 +304,10 @@ def trim(folder):
     names = {trim_figures.COLD: "drift_cold_mv", trim_figures.HOT: "drift_hot_mv", own: "drift_search_mv"}
     for temperature in trim_figures.drift_temperatures(own):
         print_figure(names[temperature], drift["offsets"][temperature])
+
+    # trimmed offset with hq_en low after the search, and its move
+    print_figure("hq_low_offset_mv", abs(hq_off_mv))
+    print_figure("hq_toggle_mv", abs(hq_off_mv - hq_on_mv))
 
 
 def channel(folder):

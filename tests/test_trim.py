@@ -417,6 +417,15 @@ def write_drift_table(folder, rows):
     (folder / "trim_drift.txt").write_text("\n".join(lines) + "\n")
 
 
+# hq_en low moves the searched code's output down by this much
+HQ_MV = 0.4
+
+
+def write_hq_table(folder, rows):
+    lines = ["hq vdiff"] + [f"{level:.9e} {mv * 1e-3:.9e}" for level, mv in rows]
+    (folder / "trim_hq.txt").write_text("\n".join(lines) + "\n")
+
+
 def write_code_table(folder, codes):
     lines = ["v-sweep code vdiff"] + [f"{c:.9e} {c:.9e} {(forced_mv(c) + OP_MV) * 1e-3:.9e}"
                                       for c in codes]
@@ -468,6 +477,7 @@ def write_trim_record(folder, searched=SEARCHED, dip_mv=-5.0, trip_mv=TRIP_MV, l
                comments="")
     write_code_table(folder, trim.codes_to_read(searched))
     write_drift_table(folder, [(27.0, forced_mv(searched) + 0.2), *DRIFT_MV.items()])
+    write_hq_table(folder, [(1, forced_mv(searched) + OP_MV), (0, forced_mv(searched) + OP_MV - HQ_MV)])
 
 
 def run_trim(folder, capsys):
@@ -498,6 +508,8 @@ def test_trim_record_reads_the_bisection_clear_of_the_kickback(tmp_path, capsys)
     assert figures["noise_ratio"] == pytest.approx(
         figures["noise_injected_mv"] / figures["noise_rms_mv"], rel=1e-5)
     assert figures["drift_offset_mv"] == pytest.approx(8.0, abs=1e-6)
+    assert figures["hq_toggle_mv"] == pytest.approx(HQ_MV, abs=1e-6)
+    assert figures["hq_low_offset_mv"] == pytest.approx(abs(forced_mv(SEARCHED) + OP_MV - HQ_MV), abs=1e-6)
     assert figures["drift_check_mv"] == pytest.approx(0.2, abs=0.01)
     assert figures["drift_search_mv"] == pytest.approx(forced_mv(SEARCHED) + 0.2, abs=1e-6)
     assert figures["drift_cold_mv"] == pytest.approx(-8.0, abs=1e-6)
@@ -664,3 +676,21 @@ def test_bench_seed_missing_or_garbled_fails(monkeypatch, seed):
         monkeypatch.setenv("SIGNOFF_SEED", seed)
     with pytest.raises(MeasurementError):
         bench.sample_seed()
+
+
+@pytest.mark.parametrize("rows", [
+    [(0, 1.0), (1, 1.2)],
+    [(1, 1.0)],
+])
+def test_trim_refuses_hq_levels_out_of_order_or_missing(tmp_path, capsys, rows):
+    write_trim_record(tmp_path)
+    write_hq_table(tmp_path, rows)
+    with pytest.raises(MeasurementError):
+        run_trim(tmp_path, capsys)
+
+
+def test_trim_fails_without_the_hq_table(tmp_path, capsys):
+    write_trim_record(tmp_path)
+    (tmp_path / "trim_hq.txt").unlink()
+    with pytest.raises(MeasurementError):
+        run_trim(tmp_path, capsys)
