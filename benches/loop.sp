@@ -54,7 +54,7 @@ option numdgt=7
 * operating point
 op
 let vin_v                = v(in)
-let vdum_v               = v(xrcg.dum)
+let vdum_v               = v(dum)
 let drop_signal_v        = v(vdd) - v(sigp)
 let drop_dummy_v         = v(vdd) - v(sign)
 let rcg_offset_mv        = 1000*(v(sign) - v(sigp))

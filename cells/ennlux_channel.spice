@@ -12,10 +12,14 @@
 * kit cell's VNB is avss, and only avss taps the substrate in the drawn core.
 *
 * The clock is gated at its pin: once done is high, the gate closes on the
-* next low clock phase and nothing on the chip toggles after the search.
+* next low clock phase and no clock edge reaches the chip after the search.
 * Raising load opens it for exactly the edge on which the logic takes the
 * code, and load must fall before it can load another. comp_en also opens
 * it, and rst_n clears done, which opens it for a new search.
+*
+* The second range (overflow sink and energy path) takes the anode and both
+* buffer sides' amplifier outputs. hq_en only steers its slices and powers
+* its followers; the sink works in both states.
 
 .subckt ennlux_channel avdd avss dvdd dvss in vctrl ibias clk load clk_logic comp_en
 + d0 d1 d2 d3 d4 d5 done outp outn comp compb hq_en eoutp eoutn

@@ -31,6 +31,10 @@ SPE_WINDOW_NS = (40.0, 150.0)
 # Reading a run
 # ---------------------------------------------------------------------------
 
+
+# charge of one photoelectron
+PHOTOELECTRON_PC = 0.16
+
 def spec_folder(run):
     folder = Path(run) / "spec"
     if not (folder / "values.csv").is_file():
@@ -302,6 +306,29 @@ def plot_psrr(tables, psrr_max, netlist, label, path):
 # Command line
 # ---------------------------------------------------------------------------
 
+def energy_peaks(run, corners=CORNERS):
+    """{corner: [(charge in pC, energy peak in mV)]} from the hq bench's post output."""
+    peaks = {}
+    for corner in corners:
+        printed = read_printed(point_folder(run, "hq", corner) / "post.log")
+        points = [(PHOTOELECTRON_PC * int(name.split("_")[1]), value) for name, value in printed.items()
+                  if name.startswith("energy_") and name.endswith("_mv")]
+        if len(points) < 3:
+            raise MeasurementError(f"hq at {corner}: {len(points)} energy peaks printed")
+        peaks[corner] = sorted(points)
+    return peaks
+
+
+def plot_energy(peaks, netlist, label, path):
+    fig, axes = figure(f"Energy output against charge, 40 ns decay ({netlist})")
+    for corner, points in peaks.items():
+        axes.plot([q for q, _ in points], [v for _, v in points], marker=".", markersize=5,
+                  color=COLOURS.get(corner), linewidth=1, label=corner)
+    axes.set_xlabel("charge (pC)", fontsize=9)
+    axes.set_ylabel("eoutp - eoutn peak (mV)", fontsize=9)
+    finish(fig, axes, label, path)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="plots.py", description="Datasheet plots from one signoff run or sim folder.")
     parser.add_argument("run", help="the folder that signoff run or signoff sim wrote (holds spec/values.csv)")
@@ -321,6 +348,7 @@ def main(argv):
     cascade = corner_tables(run, "cascade", "cascade.txt", ["frequency", "gain"])
     gain = corner_tables(run, "gain", "gain.txt", ["vctrl_v", "gain_db"])
     psrr = corner_tables(run, "psrr", "psrr.txt", ["frequency", "gain"])
+    energy = energy_peaks(run)
     offsets = sample_offsets(run, values)
     trim_max = limit(args.config, "trim_offset", "max")
     psrr_max = limit(args.config, "psrr", "max")
@@ -331,7 +359,8 @@ def main(argv):
     plot_gain(gain, netlist, label, out / "gain.png")
     plot_offset(offsets, trim_max, netlist, label, out / "offset.png")
     plot_psrr(psrr, psrr_max, netlist, label, out / "psrr.png")
-    for name in ("spe", "cascade", "gain", "offset", "psrr"):
+    plot_energy(energy, netlist, label, out / "energy.png")
+    for name in ("spe", "cascade", "gain", "offset", "psrr", "energy"):
         print(f"{out / (name + '.png')}")
     return 0
 

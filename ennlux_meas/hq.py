@@ -16,15 +16,9 @@ def line_fit(charges, peaks):
     Returns slope, intercept, the largest deviation in percent of reading and
     the smallest rise: the first peak, or the smallest step between
     neighbouring charges, whichever is lower."""
-    try:
-        charges = np.asarray(charges, dtype=float)
-        peaks = np.asarray(peaks, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasurementError("charges and peaks must be numbers") from None
-    if charges.ndim != 1 or charges.shape != peaks.shape or charges.size < 3:
+    charges, peaks = pulse.waveform(charges, peaks)
+    if charges.size < 3:
         raise MeasurementError("a line fit needs three points or more, one peak a charge")
-    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(peaks))):
-        raise MeasurementError("a charge or a peak is not finite")
     if np.any(np.diff(charges) <= 0):
         raise MeasurementError(f"charges {charges.tolist()} are not rising")
     if np.any(peaks == 0):

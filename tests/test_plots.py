@@ -69,6 +69,11 @@ def fake_run(folder, skip=None):
         for bench, (name, header, rows) in tables.items():
             if (bench, corner) != skip:
                 write_table(folder / "spec" / bench / corner / name, header, rows)
+        if ("hq", corner) != skip:
+            (folder / "spec" / "hq" / corner).mkdir(parents=True, exist_ok=True)
+            (folder / "spec" / "hq" / corner / "post.log").write_text(
+                "".join(f"energy_{n}_mv = {0.3 * 0.16 * n:.6g}\n" for n in (50, 300, 3000))
+                + "linearity_pct = 1.5\n")
     return folder
 
 
@@ -195,3 +200,17 @@ def test_missing_table_writes_nothing(tmp_path):
     with pytest.raises(MeasurementError):
         plots.main([str(run), "--out", str(tmp_path / "png"), "--label", "test run"])
     assert not (tmp_path / "png").exists()
+
+
+def test_energy_peaks_against_charge(tmp_path):
+    run = fake_run(tmp_path)
+    peaks = plots.energy_peaks(run)
+    assert list(peaks) == list(plots.CORNERS)
+    assert peaks["tt"] == [(pytest.approx(8.0), pytest.approx(2.4)), (pytest.approx(48.0), pytest.approx(14.4)),
+                           (pytest.approx(480.0), pytest.approx(144.0))]
+
+
+def test_energy_peaks_missing_corner_fails(tmp_path):
+    run = fake_run(tmp_path, skip=("hq", "ss_hot"))
+    with pytest.raises(MeasurementError):
+        plots.energy_peaks(run)

@@ -50,8 +50,9 @@ vtestp  sigp    sigp_t  dc 0 ac 0.5
 vtestn  sign    sign_t  dc 0 ac -0.5
 xcore   avdd 0 dvdd 0 sigp_t sign_t trimp trimn vctrl vbn d0 d1 d2 d3 d4 d5 done casp casn ennlux_core
 xfol    avdd 0 casp casn outp outn vbn ennlux_follower
-xov     avdd 0 in dum gsig gsig gdum vbn hi slp sln ennlux_overflow
-xen     avdd 0 vbn hi slp sln eoutp eoutn ennlux_energy
+xov     avdd 0 in dum gsig gsig gdum vbn hq_en slp sln ennlux_overflow
+xen     avdd 0 vbn hq_en slp sln eoutp eoutn ennlux_energy
+vhq     hq_en   0       {vdd}
 xcmp    dvdd 0 0 clk outp outn comp compb ennlux_strongarm
 clp     outp    0       0.5p
 cln     outn    0       0.5p
