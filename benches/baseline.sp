@@ -7,7 +7,7 @@ ennlux baseline: ten pulses at 5 Mcps
 * include
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/lib/channel_static.spice
-.option num_threads=1
+.option num_threads=1 klu
 
 * ---------------------------------------------------------------------------
 * sources

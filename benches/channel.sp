@@ -14,7 +14,7 @@ ennlux channel: power-up, offset search with dark pulses, pulse train, idle powe
 * ---------------------------------------------------------------------------
 * options
 * ---------------------------------------------------------------------------
-.option num_threads=1
+.option num_threads=1 klu
 
 * ---------------------------------------------------------------------------
 * parameters

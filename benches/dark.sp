@@ -14,7 +14,7 @@ ennlux dark: offset searches under dark pulses with the sensor biased
 * ---------------------------------------------------------------------------
 * options
 * ---------------------------------------------------------------------------
-.option num_threads=1
+.option num_threads=1 klu
 
 * ---------------------------------------------------------------------------
 * parameters

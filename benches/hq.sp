@@ -7,7 +7,7 @@ ennlux hq: scintillation events of 50 to 3000 photoelectrons, then an SPE
 * include
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/lib/channel_static.spice
-.option num_threads=1
+.option num_threads=1 klu
 
 * ---------------------------------------------------------------------------
 * sources

@@ -9,7 +9,7 @@ Ennlux recovery: one SPE 200 ns after a 100-photoelectron event
 .include $ROOT/benches/lib/sipm.spice
 .include $ROOT/cells/ennlux_core.spice
 .include $ROOT/cells/ennlux_channel.spice
-.option num_threads=1
+.option num_threads=1 klu
 
 * ---------------------------------------------------------------------------
 * supplies and references
