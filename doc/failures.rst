@@ -35,7 +35,11 @@ wrote, run by hand with ngspice.
    same crossing gave the same step at 100 kHz and 1 MHz (-1.8e-5 dB), so it
    lies in the off triode's conductance and not in its capacitance. At
    100 MHz the capacitance adds enough that every step is positive. It is
-   not mended and is listed in the pending list. At the four locked corners the smallest step is positive.
+   was not mended. At the four locked corners the smallest step is
+   positive. The crossings rerun on the design with split supplies, the
+   trim taps and the second range (make crossings, commit 9e070e8) give a
+   smallest step of +4.7e-7 dB at this crossing, so the item has left the
+   pending list.
 
 1.4 Gain step of -1.4e-5 dB in a mismatch sample at ff_hot
    In mismatch sample 1 at ff_hot (gain bench under signoff sim with two
