@@ -7,11 +7,15 @@ R9 come from the first review and C1 to C4 from the second. The first whole
 channel was then reviewed as built, with hand cases, a behavioural Monte
 Carlo of the search and simulations of the schematic, which gave D1 to D4.
 The finished channel was reviewed once more, with the core's extraction and
-decks of the reviewer's own, which gave E1 to E4. Each row gives the failing
+decks of the reviewer's own, which gave E1 to E5. The channel with split
+supplies was reviewed again, which gave F1 to F5, and the plan of the
+second input range was reviewed by hand cases and a behavioural model of
+the anode and the energy load before design, which gave G1 to G5. Each row gives the failing
 case, its severity, the fix taken into the design and the bench or run that
 covers it. Results of R1 to D4 are from the CI run of commit 03932e8, before
 the split supplies and the trim taps, and results of E1 to E4 from the CI
-run of commit 8f3ceeb (README, section 1): the four corners (tt, ss_cold,
+run of commit 8f3ceeb, and results of E5 to G5 from the CI run of commit
+5961208 (README, section 1): the four corners (tt, ss_cold,
 ss_hot, ff_hot), 12 mismatch samples a corner on the trim rows, and the core
 simulated from its extracted layout, unless another run is named.
 
@@ -211,10 +215,10 @@ The findings and their state are listed in the table below.
        its pin once done is high, and the sensor's decoupling returned to
        avss (datasheet, section 5.3).
      - ground bench, every corner (project row clock_spur, at most 1 mV
-       pk-pk); ground_board bench prints the spur with the sensor on board
-       ground
-     - clock_spur 0.051 to 0.130 mV at the four corners, no clock edge
-       after done. With the sensor on board ground 0.10 to 0.29 mV.
+       pk-pk); since F3 the bench returns the sensor on the board side of
+       avss
+     - At commit 8f3ceeb clock_spur was 0.051 to 0.130 mV with the sensor
+       on the die side of avss. The bench of F3 replaces it.
    * - E2
      - A code searched at -20 C left the offset at 85 C about 12 % of the
        untrimmed offset away (17 mV for a 3-sigma part), because the DAC's
@@ -250,6 +254,129 @@ The findings and their state are listed in the table below.
      - trim bench prints injected against target for every sample
        (project row search_noise, 0.9 to 1.1)
      - Injected over target 1.000 to 1.010 in all 48 samples.
+
+   * - E5
+     - 3000 microcells fired at once cut the common gate off, lifted the
+       anode 1.89 V and left the channel blind for 3.1 us.
+     - high
+     - Second input range: an overflow sink from the anode to avss,
+       turned on as gsig falls below gdum, with cascoded 1/31 slices of
+       both common gates and of the sink into two energy loads of 200 ns
+       and their followers (datasheet, section 5.4).
+     - hq bench, every corner (project rows hq_linearity, hq_rising,
+       hq_anode, hq_recovery, hq_recovery_shift), hq_rest and hq_loop
+     - The SPE 500 ns after the event is within 1 % of the one at
+       rest and the baseline within 2.2 mV. The anode still rises
+       210 to 416 mV, and hq_anode, hq_linearity and hq_loop stay open
+       (signoff/pending).
+
+   * - F1
+     - CI took 45 minutes and 18,700 s of user time, two thirds of it the
+       trim bench's forced codes and trip sweep.
+     - medium
+     - Forced codes read as operating points on the same sample, the trip
+       point found by bisection over eight firings, one ground bench
+       started from a loaded code, the hq events as short runs on the
+       static channel.
+     - .ci/run on a fresh clone, README section 1
+     - 23 min 36 s on 8 cores, 10,109 s of user plus system time.
+
+   * - F2
+     - The ground benches held 1 nF across each rail pair that no cell
+       contains.
+     - medium
+     - The bench holds no die-side decoupling. The channel needs none for
+       the spur rows, so no decoupling cell was added.
+     - ground bench, every corner (clock_spur, clock_spur_load)
+     - See F3.
+
+   * - F3
+     - clock_spur was read with the sensor returned to the die side of
+       avss and with load low. Load held high after done passed 72 clock
+       edges and 0.80 mV at ss_cold, with the 1 nF still in.
+     - medium
+     - One ground bench with 1 nH and 0.1 ohm in every supply pin and in
+       the anode pin, the sensor returned on the board side of avss, the
+       clock running at its pin. The pin gate now passes exactly the edge
+       that takes a loaded code (design failure 11.1).
+     - ground bench, every corner (project rows clock_spur with load low
+       and clock_spur_load with load high, at most 1 mV pk-pk each)
+     - 0.337 mV with load low and 0.418 mV with load high at
+       worst, no clock edge after done in either case.
+
+   * - F4
+     - The comparator's NMOS bodies, filter resistor bodies and kit cells'
+       VNB sat on dvss, so four statements of the datasheet and
+       configuration were untrue.
+     - low
+     - A substrate port on the comparator tied to avss; the statements
+       rewritten (datasheet, section 5.3).
+     - the comparator's netlist and the datasheet
+     - Every body of the comparator is on avss.
+
+   * - F5
+     - The crossing record and the pending row crossing-gain-monotonic
+       described a design before the split supplies.
+     - low
+     - The crossings rerun on this design with the hq benches added.
+     - make crossings (the Range crossings record names its commit)
+     - The crossings were rerun on this design with the hq and hq_rest benches added (Range crossings, run of commit 9e070e8). gain_monotonic is met at every crossing, +4.7e-7 dB at the former case, so the pending row was removed.
+
+   * - G1
+     - The common gate's slice falls as the input rises while the sink's
+       rises, so into one load they subtract, V-shaped about the
+       hand-over.
+     - high
+     - The signal side's slice on one load, the dummy side's and the
+       sink's on the other, so the difference is the input current over
+       31 on both sides of the hand-over.
+     - hq bench, project row hq_rising; planted fault
+       energy_slice_swapped
+     - Every peak positive and rising at every corner; the fault is
+       caught.
+
+   * - G2
+     - A threshold on the anode holds about 9 pC back and leaves 50 to 100
+       photoelectrons 14 to 21 % off the line.
+     - high
+     - The sink turns on as gsig falls below gdum, sensed at the
+       regulation amplifier's output, with an AC-coupled fast path from
+       the anode that carries no DC threshold.
+     - hq bench with 150 and 200 photoelectrons, every corner
+       (hq_linearity)
+     - 3.2 to 7.2 % over the corners, met at ff_hot only. The row stays open (design failure 10.4).
+
+   * - G3
+     - A bare slice of the sink sits about 1 V above the anode and carries
+       15 to 19 % too much.
+     - high
+     - Sink and slice are stacks on one cascode bias, so their bottom
+       drains sit at the same voltage (6 mV apart at 15 mA).
+     - hq bench, every corner
+     - Gain 0.29 mV/pC below the hand-over and 0.31 mV/pC above it at
+       tt; the rest of the difference is charge that waits on the sensor.
+
+   * - G4
+     - Above about 20 MHz the sensor is 13.8 ohm in series with its Cd,
+       not 307 pF, so the overflow loop's crossover moves far up.
+     - medium
+     - Attempted in three designs (signoff/attempts). With gsig sensed,
+       the regulation amplifier's integration and the sensor's phase leave
+       at most 35 degrees at the transconductance that 12 mA needs.
+     - hq_loop bench, every corner (at least 60 degrees)
+     - Out of reach: the sink takes 6.4 mA at most as a steady current at
+       tt, so no margin exists at 12 mA (design failure 10.3).
+
+   * - G5
+     - Each uA drawn from the anode moves the outputs about 15 mV, and a
+       slice cut by hq_en would move the trimmed offset.
+     - medium
+     - An equal slice on the dummy side, slices steered to avdd when
+       hq_en is low, and a sink off at rest at every corner.
+     - hq_rest bench, 12 samples a corner (at most 0.3 uA); the trim
+       bench reads the searched code again with hq_en low
+     - 0.2 uA at worst; the trimmed offset moves 0.17 mV at most
+       with hq_en.
 
 2. Case judged not a fault
 --------------------------

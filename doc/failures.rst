@@ -484,14 +484,36 @@ wrote, run by hand with ngspice.
    integration, at the cost of an anode threshold, which the review of the
    plan ruled out (Design review, G2).
 
-10.4 Energy linearity 6.6 % at tt
+10.4 Energy linearity 6.6 % at tt, anode 242 mV
    The energy peak over charge is 0.29 mV/pC for events below the
-   hand-over and 0.31 mV/pC above 1000 photoelectrons. Charge that waits
-   on the sensor while the drive saturates reaches the loads later, and the
-   slices of the common gate and of the sink are different devices. A
-   stronger fast path (800 uA) raised the anode to 458 mV, and a weaker
-   threshold moved the error to ss_cold. The row stays open with its
-   figure.
+   hand-over and 0.31 mV/pC above 1000 photoelectrons at tt. Charge that
+   waits on the sensor while the sink's drive saturates reaches the loads
+   later, and the slices of the common gate and of the sink are different
+   devices. The attempts at both rows, each run with the hq events in
+   scratch decks at the corners named, were:
+
+   a. Threshold pair with a pull-down and a fast path of 200 uA (10.2):
+      3.6 % and 101.6 mV at tt, but the sink on at rest at ff_hot.
+   b. Robust threshold of 400 uA, fast path of 400 uA: 3.6 %, 3.4 % and
+      3.2 % at tt, ss_hot and ff_hot, but 11.2 % at ss_cold, where the
+      3000 photoelectron peak compressed; anode 355 mV at tt and 781 mV at
+      ss_cold, and the baseline 15 mV off 500 ns after the event at
+      ss_cold.
+   c. Threshold of 300 uA (committed): 6.6, 7.2, 5.5 and 3.2 % at tt,
+      ss_cold, ss_hot and ff_hot; anode 242, 416, 238 and 210 mV;
+      recovery met everywhere.
+   d. The sink's slice 9 % narrower, against the gain step: 7.8 % at tt
+      and 5.9 % at ss_cold, as the events around the hand-over (200 and
+      300 photoelectrons) then read low.
+   e. Fast path of 800 uA: 3.3 % at tt but the anode at 458 mV; at
+      1200 uA 8.1 % and no recovery within 500 ns.
+   f. More gain from gsig to the sink (9.6 kohm halved): anode 222 mV but
+      11.7 % at tt, from limit cycles through the hand-over.
+
+   Both rows stay open with the figures of attempt c. Holding the anode
+   within 100 mV at 12 mA needs about 120 mS from the anode to the sink
+   through the event, which with gsig as the sensed signal cannot be
+   stable (10.3).
 
 10.5 Slices of 2.4 um carried 14 % too little
    A common-gate slice of one hundredth of the 240 um device, 2.4 um wide,
