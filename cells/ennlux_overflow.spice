@@ -95,7 +95,7 @@ xmth    ov     vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=60     l=1      
 * ---------------------------------------------------------------------------
 * Fast path
 * ---------------------------------------------------------------------------
-* The anode, coupled through 2 pF above about 0.2 MHz, steers 400 uA
+* The anode, coupled through 2 pF above about 1 MHz, steers 400 uA
 * between ov and the sinking mirror, so its share cancels at rest as the
 * threshold amplifier's does. It acts on the event's edge, before gsig has
 * fallen.
