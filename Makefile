@@ -12,15 +12,17 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL_VVP  := build/rtl/ennlux_sar.vvp
 DAC      := cells/ennlux_dac.spice
 CORE_GDS := build/gds/ennlux_core.gds
+BLOCKS   := $(basename $(notdir $(filter-out layout/devices.py layout/plot.py,$(wildcard layout/*.py))))
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODEL    := build/model/ennlux_channel.osdi
 
 # run folder and its label for the datasheet plots
 RUN       ?= build/signoff/ennlux
 RUN_LABEL ?=
 
-.PHONY: setup all rtl dac gds model layout-png plots test channel crossings records-spread records-trains records-gain signoff check clean
+.PHONY: setup all rtl dac gds lef model layout-png plots test channel crossings records-spread records-trains records-gain signoff check clean
 
-all: rtl dac gds model
+all: rtl dac gds lef model
 
 # Python packages of the measurement code, tests and layout script
 setup:
@@ -46,9 +48,16 @@ dac:
 	$(PYTHON) cells/gen_dac.py build/cells/ennlux_dac.spice
 	cmp build/cells/ennlux_dac.spice $(DAC)
 
-# the core's layout, drawn by klayout.db; redrawn every time as it takes a second
+# every drawn block, by klayout.db; redrawn every time as it takes seconds
 gds: setup
-	$(KLAYOUT_PYTHON) layout/ennlux_core.py $(CORE_GDS)
+	@mkdir -p build/gds
+	@for block in $(BLOCKS); do $(KLAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
+
+# the blocks' LEF, written by Magic from the drawn GDS
+lef: gds
+	@for block in $(BLOCKS); do \
+	  rm -f build/lef/$$block.lef; CELL=$$block magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/gds/$$block.lef.log 2>&1 || exit 1; \
+	  test -s build/lef/$$block.lef || { echo "no LEF for $$block" >&2; exit 1; }; done
 
 layout-png: gds
 	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/layout.png
