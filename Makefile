@@ -60,7 +60,7 @@ lef: gds
 	  test -s build/lef/$$block.lef || { echo "no LEF for $$block" >&2; exit 1; }; done
 
 layout-png: gds
-	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/layout.png
+	@for block in $(BLOCKS); do $(KLAYOUT_PYTHON) layout/plot.py build/gds/$$block.gds doc/layout_$$block.png || exit 1; done
 
 # The default label names the commit checked out now, so give RUN_LABEL
 # whenever the run was made at another commit.

@@ -38,6 +38,8 @@ set wr_vecnames
 save outp outn eoutp eoutn in avdd dvdd vsup#branch vsupd#branch
 
 * an SPE at rest with the energy path on, then off
+* These runs take the spe bench's 20 ps step, because the 0.1 ns step of
+* the event runs reads SPE peaks high (236 against 209 mV at tt).
 alterparam tref = 20n
 reset
 tran 20p 100n

@@ -65,20 +65,15 @@ foreach temperature $temperatures
   unset wr_vecnames
 end
 
-* searched code at the search's temperature with hq_en high, then low
-unset appendwrite
-set wr_vecnames
+* searched code at the search's temperature with hq_en low, against the
+* first row above, which has it high
 option temp=$search
-op
-let hq = 1
-let vdiff = v(outp) - v(outn)
-wrdata trim_hq.txt hq vdiff
-set appendwrite
-unset wr_vecnames
 alter vhq dc = 0
 op
 let hq = 0
 let vdiff = v(outp) - v(outn)
+unset appendwrite
+set wr_vecnames
 wrdata trim_hq.txt hq vdiff
 .endc
 .end

@@ -35,6 +35,9 @@ HQ_REFERENCE      = 20e-9
 HQ_SPE            = 600e-9
 HQ_SETTLE_MV      = 5.0
 HQ_IDLE           = (2e-9, 15e-9)
+HQ_BEFORE         = (HQ_EVENT - 15e-9, HQ_EVENT - 2e-9)
+HQ_LAST_BEFORE    = (HQ_LAST_EVENT - 15e-9, HQ_LAST_EVENT - 2e-9)
+HQ_REST           = (HQ_REFERENCE - 15e-9, HQ_REFERENCE - 2e-9)
 
 # trim: search, then bisection of the trip point
 TRIM_START       = 0.84e-6
@@ -156,30 +159,30 @@ def recovery(folder):
 
 
 def hq(folder):
-    rest = (HQ_REFERENCE - 15e-9, HQ_REFERENCE - 2e-9)
+    def rest_spe(time, vdiff):
+        return pulse.peak(time, vdiff, HQ_REST, (HQ_REFERENCE, HQ_REFERENCE + PEAK_SPAN))
+
     charges, peaks, anodes = [], [], []
     for photoelectrons in HQ_PHOTOELECTRONS:
         data = read_wrdata(folder / f"hq_{photoelectrons}.txt", ["time", "energy", "anode"])
         time = data["time"]
-        before = (HQ_EVENT - 15e-9, HQ_EVENT - 2e-9)
-        peaks.append(1e3 * hq_figures.signed_peak(time, data["energy"], before, (HQ_EVENT, time[-1])))
+        peaks.append(1e3 * hq_figures.signed_peak(time, data["energy"], HQ_BEFORE, (HQ_EVENT, time[-1])))
         anodes.append(1e3 * hq_figures.excursion(
-            time, data["anode"], pulse.mean(time, data["anode"], *before), HQ_EVENT, time[-1]))
+            time, data["anode"], pulse.mean(time, data["anode"], *HQ_BEFORE), HQ_EVENT, time[-1]))
         charges.append(photoelectrons * hq_figures.PHOTOELECTRON_PC)
 
     # largest event, its SPEs and the power with the energy path on
     names = ["time", "vdiff", "energy", "anode", "power"]
     data = read_wrdata(folder / f"hq_{HQ_LAST}.txt", names)
     time, vdiff = data["time"], data["vdiff"]
-    before = (HQ_LAST_EVENT - 15e-9, HQ_LAST_EVENT - 2e-9)
-    peaks.append(1e3 * hq_figures.signed_peak(time, data["energy"], before, (HQ_LAST_EVENT, HQ_SPE)))
+    peaks.append(1e3 * hq_figures.signed_peak(time, data["energy"], HQ_LAST_BEFORE, (HQ_LAST_EVENT, HQ_SPE)))
     charges.append(HQ_LAST * hq_figures.PHOTOELECTRON_PC)
-    anode_rest = pulse.mean(time, data["anode"], *rest)
+    anode_rest = pulse.mean(time, data["anode"], *HQ_REST)
     anode_mv = 1e3 * hq_figures.excursion(time, data["anode"], anode_rest, HQ_LAST_EVENT, HQ_SPE)
     anodes.append(anode_mv)
 
-    baseline = pulse.mean(time, vdiff, *rest)
-    reference = pulse.peak(time, vdiff, rest, (HQ_REFERENCE, HQ_REFERENCE + PEAK_SPAN))
+    baseline = pulse.mean(time, vdiff, *HQ_REST)
+    reference = rest_spe(time, vdiff)
     spe_before = (HQ_SPE - pulse.BASELINE_LEAD - pulse.BASELINE_SPAN, HQ_SPE - pulse.BASELINE_LEAD)
     spe = pulse.peak(time, vdiff, spe_before, (HQ_SPE, HQ_SPE + PEAK_SPAN))
     shift = pulse.mean(time, vdiff, *spe_before) - baseline
@@ -187,9 +190,9 @@ def hq(folder):
 
     # an SPE at rest with the energy path on and off
     on = read_wrdata(folder / "hq_on.txt", ["time", "vdiff"])
-    spe_on = pulse.peak(on["time"], on["vdiff"], rest, (HQ_REFERENCE, HQ_REFERENCE + PEAK_SPAN))
+    spe_on = rest_spe(on["time"], on["vdiff"])
     off = read_wrdata(folder / "hq_off.txt", ["time", "vdiff", "power"])
-    spe_off = pulse.peak(off["time"], off["vdiff"], rest, (HQ_REFERENCE, HQ_REFERENCE + PEAK_SPAN))
+    spe_off = rest_spe(off["time"], off["vdiff"])
 
     slope, intercept, deviation, rise = hq_figures.line_fit(charges, peaks)
     for photoelectrons, peak in zip(HQ_PHOTOELECTRONS + (HQ_LAST,), peaks):
@@ -268,11 +271,12 @@ def trim(folder):
     transient_mv = 1e3 * search.value_at(time, data["vdiff"], edges[0] - READ_LEAD)
     drift = trim_figures.drift(readings, own, transient_mv)
 
-    # searched code with hq_en high, then low
+    # searched code with hq_en low, against the drift row at the search's temperature
     table = read_wrdata(folder / "trim_hq.txt", ["hq", "vdiff"])
-    if table["hq"] != [1.0, 0.0]:
-        raise MeasurementError(f"trim_hq.txt holds hq_en levels {table['hq']}, not 1 then 0")
-    hq_on_mv, hq_off_mv = (1e3 * vdiff for vdiff in table["vdiff"])
+    if table["hq"] != [0.0]:
+        raise MeasurementError(f"trim_hq.txt holds hq_en levels {table['hq']}, not one row at 0")
+    hq_off_mv = 1e3 * table["vdiff"][0]
+    hq_on_mv = dict(readings)[own]
 
     result = trim_figures.figures(outputs, trip_mv, searched)
     changes = search.change_times(time, code)

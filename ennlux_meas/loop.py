@@ -91,24 +91,25 @@ def input_resistance(path, at_frequency=1e6):
     raise MeasurementError(f"{path}: {at_frequency:g} Hz is outside the sweep")
 
 
+def print_loop(folder, stem, suffix):
+    """Margin, crossing and DC gain of one probe's pair of files."""
+    frequency, gain = loop_gain(folder / f"{stem}_v.dat", folder / f"{stem}_i.dat")
+    margin, crossing = phase_margin(frequency, gain)
+    print_figure(f"pm{suffix}_deg", margin)
+    print_figure(f"unity{suffix}_mhz", crossing / 1e6)
+    print_figure(f"dc_gain{suffix}", abs(gain[0]))
+
+
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         if argv == ["hq"]:
-            frequency, gain = loop_gain(folder / "hq_loop_v.dat", folder / "hq_loop_i.dat")
-            margin, crossing = phase_margin(frequency, gain)
-            print_figure("pm_deg", margin)
-            print_figure("unity_mhz", crossing / 1e6)
-            print_figure("dc_gain", abs(gain[0]))
+            print_loop(folder, "hq_loop", "")
             return 0
         if argv:
             raise MeasurementError(f"unknown loop {' '.join(argv)}")
         for side in ("signal", "dummy"):
-            frequency, gain = loop_gain(folder / f"loop_{side}_v.dat", folder / f"loop_{side}_i.dat")
-            margin, crossing = phase_margin(frequency, gain)
-            print_figure(f"pm_{side}_deg", margin)
-            print_figure(f"unity_{side}_mhz", crossing / 1e6)
-            print_figure(f"dc_gain_{side}", abs(gain[0]))
+            print_loop(folder, f"loop_{side}", f"_{side}")
         print_figure("rin_ohm", input_resistance(folder / "loop_input.dat"))
     except MeasurementError as error:
         print(f"loop: {error}", file=sys.stderr)

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# plot.py : renders the core's GDS to a PNG
+# plot.py : renders a drawn block's GDS to a PNG
 # ---------------------------------------------------------------------------
 import sys
 
@@ -17,8 +17,10 @@ STYLE = [
     ((68, 20), 0x3399ff, 10),
     ((69, 20), 0xff66cc, 11),
     ((70, 20), 0x33cccc, 12),
+    ((89, 44), 0x996633, 2),
+    ((71, 20), 0x66cc33, 13),
 ]
-WIDTH, HEIGHT = 1400, 1100
+WIDTH = 1400
 
 
 def main(gds, png):
@@ -37,10 +39,10 @@ def main(gds, png):
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    view.zoom_fit()
-    view.save_image_with_options(png, WIDTH, HEIGHT, 0, 0, 0, db.DBox(), False)
+    box = view.cellview(0).cell.dbbox().enlarged(2.0, 2.0)
+    height = max(200, min(2 * WIDTH, round(WIDTH * box.height() / box.width())))
+    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ennlux_core.gds",
-         sys.argv[2] if len(sys.argv) > 2 else "doc/layout.png")
+    main(sys.argv[1], sys.argv[2])

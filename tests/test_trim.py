@@ -477,7 +477,7 @@ def write_trim_record(folder, searched=SEARCHED, dip_mv=-5.0, trip_mv=TRIP_MV, l
                comments="")
     write_code_table(folder, trim.codes_to_read(searched))
     write_drift_table(folder, [(27.0, forced_mv(searched) + 0.2), *DRIFT_MV.items()])
-    write_hq_table(folder, [(1, forced_mv(searched) + OP_MV), (0, forced_mv(searched) + OP_MV - HQ_MV)])
+    write_hq_table(folder, [(0, forced_mv(searched) + 0.2 - HQ_MV)])
 
 
 def run_trim(folder, capsys):
@@ -509,7 +509,7 @@ def test_trim_record_reads_the_bisection_clear_of_the_kickback(tmp_path, capsys)
         figures["noise_injected_mv"] / figures["noise_rms_mv"], rel=1e-5)
     assert figures["drift_offset_mv"] == pytest.approx(8.0, abs=1e-6)
     assert figures["hq_toggle_mv"] == pytest.approx(HQ_MV, abs=1e-6)
-    assert figures["hq_low_offset_mv"] == pytest.approx(abs(forced_mv(SEARCHED) + OP_MV - HQ_MV), abs=1e-6)
+    assert figures["hq_low_offset_mv"] == pytest.approx(abs(forced_mv(SEARCHED) + 0.2 - HQ_MV), abs=1e-6)
     assert figures["drift_check_mv"] == pytest.approx(0.2, abs=0.01)
     assert figures["drift_search_mv"] == pytest.approx(forced_mv(SEARCHED) + 0.2, abs=1e-6)
     assert figures["drift_cold_mv"] == pytest.approx(-8.0, abs=1e-6)
@@ -590,14 +590,6 @@ def test_trim_record_codes_other_than_the_figures_codes_fail(tmp_path, codes):
         benches.trim(tmp_path)
 
 
-def test_trim_record_without_code_sweep_fails(tmp_path):
-    from ennlux_meas import __main__ as benches
-    write_trim_record(tmp_path)
-    (tmp_path / "trim_codes.txt").unlink()
-    with pytest.raises(MeasurementError):
-        benches.trim(tmp_path)
-
-
 def test_trim_record_code_lost_during_the_bisection_fails(tmp_path):
     from ennlux_meas import __main__ as benches
     write_trim_record(tmp_path)
@@ -610,14 +602,6 @@ def test_trim_record_code_lost_during_the_bisection_fails(tmp_path):
             row[header.index("d0")] = f"{SUPPLY - float(row[header.index('d0')]):g}"
     path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
     with pytest.raises(MeasurementError, match="is held at the firing"):
-        benches.trim(tmp_path)
-
-
-def test_trim_record_without_noise_run_fails(tmp_path):
-    from ennlux_meas import __main__ as benches
-    write_trim_record(tmp_path)
-    (tmp_path / "trim_noise.txt").unlink()
-    with pytest.raises(MeasurementError):
         benches.trim(tmp_path)
 
 
@@ -679,18 +663,21 @@ def test_bench_seed_missing_or_garbled_fails(monkeypatch, seed):
 
 
 @pytest.mark.parametrize("rows", [
-    [(0, 1.0), (1, 1.2)],
     [(1, 1.0)],
+    [(0, 1.0), (0, 1.2)],
+    [(1, 1.0), (0, 1.2)],
 ])
-def test_trim_refuses_hq_levels_out_of_order_or_missing(tmp_path, capsys, rows):
+def test_trim_refuses_hq_levels_other_than_one_low_row(tmp_path, capsys, rows):
     write_trim_record(tmp_path)
     write_hq_table(tmp_path, rows)
     with pytest.raises(MeasurementError):
         run_trim(tmp_path, capsys)
 
 
-def test_trim_fails_without_the_hq_table(tmp_path, capsys):
+@pytest.mark.parametrize("name", ["trim_codes.txt", "trim_noise.txt", "trim_hq.txt", "trim_drift.txt"])
+def test_trim_record_without_one_of_its_files_fails(tmp_path, name):
+    from ennlux_meas import __main__ as benches
     write_trim_record(tmp_path)
-    (tmp_path / "trim_hq.txt").unlink()
+    (tmp_path / name).unlink()
     with pytest.raises(MeasurementError):
-        run_trim(tmp_path, capsys)
+        benches.trim(tmp_path)
