@@ -57,9 +57,7 @@ option numdgt=7
 
 op
 let vin_v   = v(in)
-let sink_ma = 1e3*(@m.xov.xmkc1.msky130_fd_pr__nfet_01v8[id] + @m.xov.xmkc2.msky130_fd_pr__nfet_01v8[id])
 echo "op_in_v = $&vin_v"
-echo "sink_ma = $&sink_ma"
 
 alter @vpov[acmag] = 1
 ac dec 20 1k 10g

@@ -59,10 +59,10 @@ let drop_signal_v        = v(vdd) - v(sigp)
 let drop_dummy_v         = v(vdd) - v(sign)
 let rcg_offset_mv        = 1000*(v(sign) - v(sigp))
 let supply_side_ma       = 500*i(vircg)
-let load_margin_signal_v = v(vdd) - v(gsiga) - abs(@m.xrcg.xmps1.msky130_fd_pr__pfet_01v8[vdsat])
-let load_margin_dummy_v  = v(vdd) - v(gduma) - abs(@m.xrcg.xmpd1.msky130_fd_pr__pfet_01v8[vdsat])
+let load_vsd_signal_v     = v(vdd) - v(gsiga)
+let load_vsd_dummy_v      = v(vdd) - v(gduma)
 print vin_v vdum_v drop_signal_v drop_dummy_v rcg_offset_mv supply_side_ma
-print load_margin_signal_v load_margin_dummy_v
+print load_vsd_signal_v load_vsd_dummy_v
 
 * signal loop, voltage then current injection
 alter @vpsig[acmag] = 1

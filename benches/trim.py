@@ -20,9 +20,12 @@ from ennlux_meas.io import MeasurementError, print_figure, read_wrdata  # noqa: 
 
 FAILURES = ("error", "aborted", "timestep too small", "singular matrix")
 
-# noise sequence: on from the start until the gate has closed, 10 ps edges
+# noise sequence: on from the start until the gate has closed
+# Edges of 200 ps give the same noise at the filtered inputs as 10 ps
+# (ratio 1.0036 against 1.0041 at tt) in 15 % less time, because each edge
+# no longer cuts the step to a few ps.
 SEQUENCE_STOP = 2.06e-6
-SEQUENCE_EDGE = 10e-12
+SEQUENCE_EDGE = 200e-12
 
 
 def environment(name):

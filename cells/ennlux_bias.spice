@@ -13,6 +13,4 @@ xmref   ibias ibias vss   vss sky130_fd_pr__nfet_01v8 w=4  l=1 ad=1.16 as=1.16 p
 xrfn    ibias vbn   vss       sky130_fd_pr__res_high_po_0p35 l=20
 xcfn    vbn   vss             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* wire
-cwn     vbn   vss   20f
 .ends ennlux_bias

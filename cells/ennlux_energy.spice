@@ -12,6 +12,8 @@
 * ---------------------------------------------------------------------------
 * hq_en buffer
 * ---------------------------------------------------------------------------
+* minimum inverters, the pfet twice the nfet; they drive only the switches'
+* gates, and hq_en moves only after the search
 xmi1p   hqb    hq_en  vdd    vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15        ad=0.58    as=0.58    pd=4.58    ps=4.58
 xmi1n   hqb    hq_en  vss    vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15        ad=0.29    as=0.29    pd=2.58    ps=2.58
 xmi2p   hqe    hqb    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15        ad=0.58    as=0.58    pd=4.58    ps=4.58
@@ -33,7 +35,8 @@ xclnc   vdd    sln                       sky130_fd_pr__cap_mim_m3_1  w=100 l=100
 * ---------------------------------------------------------------------------
 * Level currents
 * ---------------------------------------------------------------------------
-* 120 uA a side sets the loads near vdd - 0.4 V, inside the followers' range
+* 120 uA a side sets the loads near vdd - 0.4 V, inside the followers' range;
+* the switches xmsp and xmsn are small, as they only cut that current
 xmsp    slp    hqe    lsp    vss  sky130_fd_pr__nfet_01v8     w=2      l=0.15        ad=0.58    as=0.58    pd=4.58    ps=4.58
 xmlp    lsp    vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=24     l=1           ad=6.96    as=6.96    pd=48.58   ps=48.58
 xmsn    sln    hqe    lsn    vss  sky130_fd_pr__nfet_01v8     w=2      l=0.15        ad=0.58    as=0.58    pd=4.58    ps=4.58
@@ -42,7 +45,8 @@ xmln    lsn    vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=24     l=1      
 * ---------------------------------------------------------------------------
 * Followers
 * ---------------------------------------------------------------------------
-* 100 uA a side into 0.5 pF, far faster than the load
+* 100 uA a side into 0.5 pF, far faster than the load; xmgp and xmgn only
+* cut the current, as xmsp and xmsn do
 xmfp    vdd    slp    eoutp  vss  sky130_fd_pr__nfet_01v8     w=10     l=0.5         ad=2.9     as=2.9     pd=20.58   ps=20.58
 xmfn    vdd    sln    eoutn  vss  sky130_fd_pr__nfet_01v8     w=10     l=0.5         ad=2.9     as=2.9     pd=20.58   ps=20.58
 xmgp    eoutp  hqe    fsp    vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15        ad=1.16    as=1.16    pd=8.58    ps=8.58
@@ -50,11 +54,4 @@ xmbp    fsp    vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=20     l=1      
 xmgn    eoutn  hqe    fsn    vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15        ad=1.16    as=1.16    pd=8.58    ps=8.58
 xmbn    fsn    vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=20     l=1           ad=5.8     as=5.8     pd=40.58   ps=40.58
 
-* wire
-cwslp   slp    vss    10f
-cwsln   sln    vss    10f
-cweoutp eoutp  vss    10f
-cweoutn eoutn  vss    10f
-cwhqe   hqe    vss    5f
-cwhqb   hqb    vss    5f
 .ends ennlux_energy

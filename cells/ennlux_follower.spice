@@ -7,16 +7,11 @@
 * followers, gm 6 mS for the 0.5 pF pole
 * L = 0.25 raises Vgs enough to hold the outputs under 0.9 V at ff_hot,
 * where the stage outputs sit highest.
-xmfp    vdd   inp   outp  vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmfn    vdd   inn   outn  vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmfp    vdd   inp   outp  vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=4 ad=13.65 as=9.3  pd=91.82 ps=61.24
+xmfn    vdd   inn   outn  vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=4 ad=13.65 as=9.3  pd=91.82 ps=61.24
 
 * sinks, 0.4 mA a side from vbn
-xmsp    outp  vbn   vss   vss sky130_fd_pr__nfet_01v8 w=80 l=1    ad=23.2 as=23.2 pd=160.58 ps=160.58
-xmsn    outn  vbn   vss   vss sky130_fd_pr__nfet_01v8 w=80 l=1    ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmsp    outp  vbn   vss   vss sky130_fd_pr__nfet_01v8 w=80 l=1    nf=4 ad=12.4  as=18.2 pd=81.24 ps=121.82
+xmsn    outn  vbn   vss   vss sky130_fd_pr__nfet_01v8 w=80 l=1    nf=4 ad=12.4  as=18.2 pd=81.24 ps=121.82
 
-* wire
-cwip    inp   vss   5f
-cwin    inn   vss   5f
-cwop    outp  vss   10f
-cwon    outn  vss   10f
 .ends ennlux_follower

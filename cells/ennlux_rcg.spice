@@ -23,9 +23,9 @@
 * ---------------------------------------------------------------------------
 * PMOS gate bias
 * ---------------------------------------------------------------------------
-* 80 uA into a diode of the loads' finger width and length
+* 80 uA into a diode of the loads' length
 xmb     pbd    vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=16  l=1    ad=4.64  as=4.64  pd=32.58  ps=32.58
-xmpb    pbd    pbd    vdd    vdd  sky130_fd_pr__pfet_01v8     w=40  l=1    nf=2  ad=5.8   as=11.6  pd=40.58  ps=81.16
+xmpb    pbd    pbd    vdd    vdd  sky130_fd_pr__pfet_01v8     w=40  l=1    ad=11.6  as=11.6  pd=80.58  ps=80.58
 
 * pb filter, 6 kohm and 20 pF to vdd, against the diode's noise. A larger
 * resistor lets the sensor settle slower after power-up, because the 80 uA
@@ -42,7 +42,7 @@ xrtsa   vdd    trimp         vss  sky130_fd_pr__res_high_po_5p73 l=3.3
 xrtsb   trimp  sigp          vss  sky130_fd_pr__res_high_po_5p73 l=19.4
 
 * common gate, LVT and wide for a low Vgs, long for low output conductance
-xm1s    sigp   gsig_b in     vss  sky130_fd_pr__nfet_01v8_lvt w=240 l=2    ad=69.6  as=69.6  pd=480.58 ps=480.58
+xm1s    sigp   gsig_b in     vss  sky130_fd_pr__nfet_01v8_lvt w=240 l=2    nf=4  ad=34.8  as=52.2  pd=241.16 ps=361.74
 
 * sink, 0.19 mA, stacked for area
 xmks1   in     vbn    sinks  vss  sky130_fd_pr__nfet_01v8     w=80  l=1    ad=23.2  as=23.2  pd=160.58 ps=160.58
@@ -52,9 +52,9 @@ xmks2   sinks  vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=80  l=1    ad=23
 xmas1   gsig_a in     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=725 l=0.75 nf=8  ad=105.1 as=131.4 pd=727.32 ps=909.15
 xmas2   gsig_a in     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=725 l=0.75 nf=8  ad=105.1 as=131.4 pd=727.32 ps=909.15
 
-* PMOS loads, 0.22 V overdrive for low gm, fingered to halve the drain junction
-xmps1   gsig_a pb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=625 l=1    nf=32 ad=90.62 as=96.29 pd=634.28 ps=673.92
-xmps2   gsig_a pb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=625 l=1    nf=32 ad=90.62 as=96.29 pd=634.28 ps=673.92
+* PMOS loads, 0.22 V overdrive for low gm, drains shared by finger pairs to cut the junction
+xmps1   gsig_a pb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=625 l=1    nf=7  ad=103.6 as=103.6 pd=716.6  ps=716.6
+xmps2   gsig_a pb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=625 l=1    nf=7  ad=103.6 as=103.6 pd=716.6  ps=716.6
 
 * Compensation, 1.8 pF beside the common gate's own 4 pF of gate, holds the
 * loop near 50 MHz. A faster loop collects the amplifier noise over a wider
@@ -67,7 +67,7 @@ xccs    gsig_b vss                sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 * load, common gate and sink exactly as on the signal side
 xrtda   vdd    trimn         vss  sky130_fd_pr__res_high_po_5p73 l=3.3
 xrtdb   trimn  sign          vss  sky130_fd_pr__res_high_po_5p73 l=19.4
-xm1d    sign   gdum_b dum    vss  sky130_fd_pr__nfet_01v8_lvt w=240 l=2    ad=69.6  as=69.6  pd=480.58 ps=480.58
+xm1d    sign   gdum_b dum    vss  sky130_fd_pr__nfet_01v8_lvt w=240 l=2    nf=4  ad=34.8  as=52.2  pd=241.16 ps=361.74
 xmkd1   dum    vbn    sinkd  vss  sky130_fd_pr__nfet_01v8     w=80  l=1    ad=23.2  as=23.2  pd=160.58 ps=160.58
 xmkd2   sinkd  vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=80  l=1    ad=23.2  as=23.2  pd=160.58 ps=160.58
 
@@ -75,21 +75,10 @@ xmkd2   sinkd  vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=80  l=1    ad=23
 * the anode's level. Half of the signal side's amplifier at the same
 * current density gives the same level for half the power.
 xmad    gdum_a dum    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=725 l=0.75 nf=8  ad=105.1 as=131.4 pd=727.32 ps=909.15
-xmpd1   gdum_a pb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=625 l=1    nf=32 ad=90.62 as=96.29 pd=634.28 ps=673.92
+xmpd1   gdum_a pb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=625 l=1    nf=7  ad=103.6 as=103.6 pd=716.6  ps=716.6
 
 * The dummy loop is compensated at the common-gate gate (26 pF, unity gain
 * near 80 MHz), because its input has no sensor capacitance.
 xccd    gdum_b vss                sky130_fd_pr__cap_mim_m3_1  w=115 l=115
 
-* wire
-cwin    in     vss    20f
-cwdum   dum    vss    5f
-cwgs    gsig_b vss    5f
-cwgd    gdum_b vss    5f
-cwks    sinks  vss    2f
-cwkd    sinkd  vss    2f
-cwos    sigp   vss    5f
-cwod    sign   vss    5f
-cwpb    pb     vss    10f
-cwpd    pbd    vss    5f
 .ends ennlux_rcg

@@ -649,7 +649,7 @@ def test_bench_sequence_file_holds_each_value(tmp_path):
     middle = DELAY + HOLD * (np.arange(3) + 0.5)
     assert np.all(np.diff(time) > 0)
     assert np.interp(middle, time, value).tolist() == [0.5, -1.25, 2.0]
-    assert value[0] == value[-1] == 0.0 and time[-1] < DELAY + 3 * HOLD + 0.1e-9
+    assert value[0] == value[-1] == 0.0 and time[-1] == pytest.approx(DELAY + 3 * HOLD + bench.SEQUENCE_EDGE)
 
 
 @pytest.mark.parametrize("seed", [None, "", "1.5", "x"])
