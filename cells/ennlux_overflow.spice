@@ -9,8 +9,8 @@
 * Energy current is split in units. The common gate (240 um in ennlux_rcg)
 * is 30 units of 8 um and each slice one more, so a slice carries 1/31 of
 * its side's common-gate current. The slice draws that current through the
-* anode, so the sink's slice must also be 1/31 of the sink alone: 2 units of
-* 20 um against 62. With I the input current and Ib the bias sink, sln - slp
+* anode, so the sink's slice must also be 1/31 of the sink alone: 1 unit of
+* 40 um against 31. With I the input current and Ib the bias sink, sln - slp
 * then carries I/31 below the hand-over and above it.
 
 .subckt ennlux_overflow vdd vss in dum gsig gsen gdum vbn hq_en slp sln
@@ -18,6 +18,8 @@
 * ---------------------------------------------------------------------------
 * hq_en buffer
 * ---------------------------------------------------------------------------
+* minimum inverters, the pfet twice the nfet; they drive only the steering
+* gates, and hq_en moves only after the search
 xmi1p   hqb    hq_en  vdd    vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15        ad=0.58    as=0.58    pd=4.58    ps=4.58
 xmi1n   hqb    hq_en  vss    vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15        ad=0.29    as=0.29    pd=2.58    ps=2.58
 xmi2p   hqe    hqb    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15        ad=0.58    as=0.58    pd=4.58    ps=4.58
@@ -42,24 +44,28 @@ xmcdd   vdd    hqb    cgd    vss  sky130_fd_pr__nfet_01v8_lvt w=8      l=0.5    
 * ---------------------------------------------------------------------------
 * Sink and its slice
 * ---------------------------------------------------------------------------
-* 62 units of 20 um as a stack, so that the slice's bottom drain sits at the
-* sink's at any current; kx near 0.15 V at 15 mA
-xmkb1   kx     ov     vss    vss  sky130_fd_pr__nfet_01v8     w=620    l=0.15 nf=31  ad=89.9    as=89.9    pd=652     ps=652
-xmkb2   kx     ov     vss    vss  sky130_fd_pr__nfet_01v8     w=620    l=0.15 nf=31  ad=89.9    as=89.9    pd=652     ps=652
-xmkc1   in     vcas   kx     vss  sky130_fd_pr__nfet_01v8     w=620    l=0.3  nf=31  ad=89.9    as=89.9    pd=652     ps=652
-xmkc2   in     vcas   kx     vss  sky130_fd_pr__nfet_01v8     w=620    l=0.3  nf=31  ad=89.9    as=89.9    pd=652     ps=652
+* 31 units of 40 um as a stack, so that the slice's bottom drain sits at the
+* sink's at any current; kx near 0.15 V at 15 mA. The bottom device is two
+* lines of 620 um that share the 31 drawn fingers, 16 and 15, because the
+* models bin one line only up to 1010 um. The cascode sets no ratio, so its
+* fingers are 62 um, 10 a line; against 40 um ones they moved the copy
+* ratio by less than 0.1 % in a tt sweep of the sink from 0.06 to 41 mA.
+xmkb1   kx     ov     vss    vss  sky130_fd_pr__nfet_01v8     w=620    l=0.15 nf=16  ad=89.9    as=89.9    pd=637     ps=637
+xmkb2   kx     ov     vss    vss  sky130_fd_pr__nfet_01v8     w=620    l=0.15 nf=15  ad=89.9    as=89.9    pd=636     ps=636
+xmkc1   in     vcas   kx     vss  sky130_fd_pr__nfet_01v8     w=620    l=0.3  nf=10  ad=89.9    as=89.9    pd=631     ps=631
+xmkc2   in     vcas   kx     vss  sky130_fd_pr__nfet_01v8     w=620    l=0.3  nf=10  ad=89.9    as=89.9    pd=631     ps=631
 
-xmlb    lx     ov     vss    vss  sky130_fd_pr__nfet_01v8     w=40     l=0.15 nf=2   ad=5.8     as=5.8     pd=43      ps=43
-xmlc    ly     vcas   lx     vss  sky130_fd_pr__nfet_01v8     w=40     l=0.3  nf=2   ad=5.8     as=5.8     pd=43      ps=43
+xmlb    lx     ov     vss    vss  sky130_fd_pr__nfet_01v8     w=40     l=0.15        ad=11.6    as=11.6    pd=80.58   ps=80.58
+xmlc    ly     vcas   lx     vss  sky130_fd_pr__nfet_01v8     w=40     l=0.3         ad=11.6    as=11.6    pd=80.58   ps=80.58
 xmle    sln    hqe    ly     vss  sky130_fd_pr__nfet_01v8     w=40     l=0.15        ad=11.6    as=11.6    pd=80.58   ps=80.58
 xmld    vdd    hqb    ly     vss  sky130_fd_pr__nfet_01v8     w=40     l=0.15        ad=11.6    as=11.6    pd=80.58   ps=80.58
 
 * ---------------------------------------------------------------------------
 * Drive diode
 * ---------------------------------------------------------------------------
-* 3 units of the stack, so the sink carries about 20 times the drive
-xmdb    dx     ov     vss    vss  sky130_fd_pr__nfet_01v8     w=60     l=0.15 nf=3   ad=8.7     as=8.7     pd=64      ps=64
-xmdc    ov     vcas   dx     vss  sky130_fd_pr__nfet_01v8     w=60     l=0.3  nf=3   ad=8.7     as=8.7     pd=64      ps=64
+* 60 um of the stack, so the sink carries about 20 times the drive
+xmdb    dx     ov     vss    vss  sky130_fd_pr__nfet_01v8     w=60     l=0.15 nf=2   ad=8.7     as=8.7     pd=63      ps=63
+xmdc    ov     vcas   dx     vss  sky130_fd_pr__nfet_01v8     w=60     l=0.3  nf=2   ad=8.7     as=8.7     pd=63      ps=63
 
 * ---------------------------------------------------------------------------
 * Cascode bias
@@ -95,31 +101,20 @@ xmth    ov     vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=60     l=1      
 * ---------------------------------------------------------------------------
 * Fast path
 * ---------------------------------------------------------------------------
-* The anode, coupled through 2 pF above about 1 MHz, steers 400 uA
-* between ov and the sinking mirror, so its share cancels at rest as the
-* threshold amplifier's does. It acts on the event's edge, before gsig has
-* fallen.
+* The anode, coupled through 2 pF above about 1 MHz, steers the tail's
+* current between ov and the sinking mirror, so its share cancels at rest as
+* the threshold amplifier's does. It acts on the event's edge, before gsig
+* has fallen. The tail is mirrored for 400 uA but sits in triode at rest,
+* with ft within 0.1 V of vdd, and carries about 120 uA at tt.
 xmft    ft     vp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=80     l=1           ad=23.2    as=23.2    pd=160.58  ps=160.58
 xmfa    nb     fa     ft     vdd  sky130_fd_pr__pfet_01v8     w=100    l=0.3         ad=29      as=29      pd=200.58  ps=200.58
 xmfb    ov     fb     ft     vdd  sky130_fd_pr__pfet_01v8     w=100    l=0.3         ad=29      as=29      pd=200.58  ps=200.58
+* xmfs, half of xmvp, gives 10 uA to the diode xmfr, which sets fb, and fa
+* through xrfb, near 0.76 V at tt. Both stay small because the level needs
+* no precision and the pair's gates draw no current.
 xmfr    fb     fb     vss    vss  sky130_fd_pr__nfet_01v8     w=2      l=0.5         ad=0.58    as=0.58    pd=4.58    ps=4.58
 xmfs    fb     vp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2      l=1           ad=0.58    as=0.58    pd=4.58    ps=4.58
 xcff    in     fa                        sky130_fd_pr__cap_mim_m3_1  w=32 l=32
 xrfb    fa     fb            vss  sky130_fd_pr__res_high_po_0p35 l=90
 
-* wire
-cwin    in     vss    20f
-cwov    ov     vss    20f
-cwkx    kx     vss    10f
-cwvcas  vcas   vss    10f
-cwa1    a1     vss    5f
-cwa2    a2     vss    5f
-cwnb    nb     vss    5f
-cwfa    fa     vss    5f
-cwcgs   cgs    vss    2f
-cwcgd   cgd    vss    2f
-cwlx    lx     vss    2f
-cwly    ly     vss    2f
-cwslp   slp    vss    10f
-cwsln   sln    vss    10f
 .ends ennlux_overflow

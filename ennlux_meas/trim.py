@@ -23,10 +23,12 @@ MID_HIGH     = 32
 # so the codes within 4 of it hold the best code whenever it finds the trip.
 NEAR_CODES   = 4
 
-# Each value of the search's noise sequence is held 2 ns, far shorter than
-# the comparator's 15 ns input filter, so the noise is white where it counts.
+# Each value of the search's noise sequence is held 4 ns, short against the
+# comparator's 15 ns input filter, so the noise is white where it counts. A
+# hold of 2 ns gave the same noise at the filtered inputs (ratio 1.0035
+# against 1.0034 at tt) in 30 % more time, as every change shortens the step.
 # Values change 0.3 ns after a multiple of the hold, clear of the clock edges.
-NOISE_HOLD   = 2e-9
+NOISE_HOLD   = 4e-9
 NOISE_DELAY  = 0.3e-9
 
 # prediction of the sequence at the comparator's filtered inputs

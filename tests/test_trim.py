@@ -504,7 +504,11 @@ def test_trim_record_reads_the_bisection_clear_of_the_kickback(tmp_path, capsys)
     assert figures["noise_injected_mv"] == pytest.approx(QUIET_MV / math.sqrt(2), rel=0.01)
     assert figures["noise_rms_mv"] == pytest.approx(
         3e-9 * 200.0 * math.sqrt(math.pi / 2 * 13e6), rel=0.01)
-    assert figures["noise_sigma_ua"] == pytest.approx(3e-6 / math.sqrt(2 * trim.NOISE_HOLD), rel=0.04)
+    # the held sequence's sinc shaping takes part of the noise area
+    pole = 1 / (1 + (FREQUENCY / 13e6) ** 2)
+    kept = np.trapezoid(pole * np.sinc(FREQUENCY * trim.NOISE_HOLD) ** 2, FREQUENCY) / np.trapezoid(pole, FREQUENCY)
+    assert figures["noise_sigma_ua"] == pytest.approx(
+        3e-6 / math.sqrt(2 * trim.NOISE_HOLD * kept), rel=0.01)
     assert figures["noise_ratio"] == pytest.approx(
         figures["noise_injected_mv"] / figures["noise_rms_mv"], rel=1e-5)
     assert figures["drift_offset_mv"] == pytest.approx(8.0, abs=1e-6)
@@ -646,10 +650,11 @@ def test_bench_sequence_file_holds_each_value(tmp_path):
     numbers = [float(word) for line in (tmp_path / "sequence.spice").read_text().splitlines()
                if line.startswith("+ ") and line != "+ )" for word in line.split()[1:]]
     time, value = np.array(numbers[0::2]), np.array(numbers[1::2])
-    middle = DELAY + HOLD * (np.arange(3) + 0.5)
+    hold, delay = trim.NOISE_HOLD, trim.NOISE_DELAY
+    middle = delay + hold * (np.arange(3) + 0.5)
     assert np.all(np.diff(time) > 0)
     assert np.interp(middle, time, value).tolist() == [0.5, -1.25, 2.0]
-    assert value[0] == value[-1] == 0.0 and time[-1] == pytest.approx(DELAY + 3 * HOLD + bench.SEQUENCE_EDGE)
+    assert value[0] == value[-1] == 0.0 and time[-1] == pytest.approx(delay + 3 * hold + bench.SEQUENCE_EDGE)
 
 
 @pytest.mark.parametrize("seed", [None, "", "1.5", "x"])
