@@ -30,9 +30,9 @@ ennlux ground: clock spur through package pins, sensor on the board's avss
 * clock runs at its pin from 20 ns to the end, rising at 20 ns + k 20 ns.
 * load is high from the start with code_in at 33, so the logic takes code 33
 * on the third edge after rst_n is released at 50 ns and done rises at
-* 0.10 us. The spur with load held high is read from 0.45 to 0.95 us
-* (25 clocks). load falls at 0.965 us, halfway through a high clock phase,
-* and the spur with load low is read from 1.1 to 1.6 us.
+* 0.10 us. The spur with load held high is read from 0.45 to 1.55 us. load
+* falls at 1.565 us, halfway through a high clock phase, and the spur with
+* load low is read from 1.7 to 2.8 us.
 
 * ---------------------------------------------------------------------------
 * sources
@@ -50,7 +50,7 @@ vclk    clk_s   0       pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
 rclk    clk_s   clk     50
 vrst    rst_s   0       pwl(0 0 50n 0 50.1n {vdd})
 rrst    rst_s   rst_n   1k
-vload   load_s  0       pwl(0 {vdd} 0.965u {vdd} 0.9651u 0)
+vload   load_s  0       pwl(0 {vdd} 1.565u {vdd} 1.5651u 0)
 rload   load_s  load    1k
 
 * code_in = 33
@@ -103,7 +103,7 @@ xdone   done dvss avss dvdd dvdd done_b sky130_fd_sc_hd__inv_1
 set wr_singlescale
 set wr_vecnames
 save outp outn avss dvss dvdd done load clk_logic d0 d1 d2 d3 d4 d5
-tran 0.5n 1.65u
+tran 0.5n 2.85u
 let vdiff = v(outp) - v(outn)
 let supply = v(dvdd)
 wrdata ground.txt vdiff avss dvss supply done load clk_logic d0 d1 d2 d3 d4 d5

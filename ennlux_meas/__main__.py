@@ -85,8 +85,8 @@ DARK_SEEN_MV = 40.0
 # ground: reset released, loaded code, spur windows with load high and low
 GROUND_RELEASE     = 50e-9
 GROUND_CODE        = 33
-GROUND_LOAD_WINDOW = (0.45e-6, 0.95e-6)
-GROUND_WINDOW      = (1.1e-6, 1.6e-6)
+GROUND_LOAD_WINDOW = (0.45e-6, 1.55e-6)
+GROUND_WINDOW      = (1.7e-6, 2.8e-6)
 GROUND_SETTLE      = 0.3e-6
 GROUND_LOAD_SETTLE = 0.1e-6
 

@@ -164,11 +164,11 @@ def test_first_fall_without_a_fall_fails():
 COLUMNS   = ["time", "vdiff", "avss", "dvss", "supply", "done", "load", "clk_logic",
              "d0", "d1", "d2", "d3", "d4", "d5"]
 DONE      = 0.1005e-6
-LOAD_FALL = 0.965e-6
+LOAD_FALL = 1.565e-6
 
 
 def ground_record(spur=0.4e-3, spur_load=1.6e-3, avss=(2.4e-3, 5e-3), dvss=(10e-3, 30e-3),
-                  late_edges=0, last_change=DONE, code_in=33, load_fall=LOAD_FALL, stop=1.65e-6):
+                  late_edges=0, last_change=DONE, code_in=33, load_fall=LOAD_FALL, stop=2.85e-6):
     """A ground run sampled every 1 ns: code 32 from reset, the loaded code and
     done, then sines at 50 MHz of the given peak-to-peak values, with load low
     (spur, first of each pair) and high (spur_load, second), and late_edges
@@ -208,9 +208,9 @@ def figures(tmp_path, capsys, rows):
 
 
 @pytest.mark.parametrize("window", [benches.GROUND_LOAD_WINDOW, benches.GROUND_WINDOW])
-def test_windows_hold_25_clocks_or_more(window):
+def test_windows_are_one_microsecond_or_more(window):
     start, stop = window
-    assert stop - start >= 25 * 20e-9 - 1e-12
+    assert stop - start >= 1e-6
 
 
 def test_windows_lie_either_side_of_the_fall_of_load():
@@ -230,7 +230,7 @@ def test_ground_known_answer(tmp_path, capsys, spur, spur_load, avss, dvss):
     assert result["dvss_bounce_mv"] == pytest.approx(dvss[0] * 1e3, rel=1e-4)
     assert result["dvss_bounce_load_mv"] == pytest.approx(dvss[1] * 1e3, rel=1e-4)
     assert result["clock_edges"] == 0
-    assert result["clock_edges_load"] == 25
+    assert result["clock_edges_load"] == 55
     assert result["loaded_code"] == 33
     assert result["done_us"] == pytest.approx(DONE * 1e6, abs=1e-3)
     assert result["load_fall_us"] == pytest.approx(LOAD_FALL * 1e6, abs=1e-3)
@@ -240,7 +240,7 @@ def test_ground_known_answer(tmp_path, capsys, spur, spur_load, avss, dvss):
 def test_ground_counts_edges_after_load_falls(tmp_path, capsys, late_edges):
     result = figures(tmp_path, capsys, ground_record(late_edges=late_edges))
     assert result["clock_edges"] == late_edges
-    assert result["clock_edges_load"] == 25
+    assert result["clock_edges_load"] == 55
 
 
 def test_ground_code_change_near_the_window_fails(tmp_path):
@@ -249,7 +249,7 @@ def test_ground_code_change_near_the_window_fails(tmp_path):
         benches.ground(tmp_path)
 
 
-@pytest.mark.parametrize("last_change", [0.8e-6, 1.3e-6])
+@pytest.mark.parametrize("last_change", [0.8e-6, 2.5e-6])
 def test_ground_code_change_inside_a_window_fails(tmp_path, last_change):
     write_record(tmp_path / "ground.txt", ground_record(last_change=last_change))
     with pytest.raises(MeasurementError):
@@ -272,7 +272,7 @@ def test_ground_load_falling_out_of_place_fails(tmp_path, load_fall):
 
 def test_ground_load_rising_again_fails(tmp_path):
     rows = ground_record()
-    rows[1300:1400, COLUMNS.index("load")] = SUPPLY
+    rows[2600:2700, COLUMNS.index("load")] = SUPPLY
     write_record(tmp_path / "ground.txt", rows)
     with pytest.raises(MeasurementError):
         benches.ground(tmp_path)
@@ -288,7 +288,7 @@ def test_ground_with_a_signal_held_low_fails(tmp_path, column):
 
 
 def test_ground_short_run_fails(tmp_path):
-    write_record(tmp_path / "ground.txt", ground_record(stop=1.55e-6))
+    write_record(tmp_path / "ground.txt", ground_record(stop=2.75e-6))
     with pytest.raises(MeasurementError):
         benches.ground(tmp_path)
 
@@ -305,7 +305,7 @@ def test_ground_missing_or_garbled_table_fails(tmp_path):
     write_record(tmp_path / "ground.txt", rows)
     path = tmp_path / "ground.txt"
     lines = path.read_text().splitlines()
-    lines[1200] = lines[1200].rsplit(" ", 1)[0] + " nan"
+    lines[2000] = lines[2000].rsplit(" ", 1)[0] + " nan"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError):
         benches.ground(tmp_path)
