@@ -3,7 +3,7 @@ Design failures
 
 Each entry is a failure met while the channel was built, with its cause and
 fix. Figures come from ``signoff sim`` runs of the named bench, on the
-schematic up to the drawn core and on the extracted core after it, unless a
+schematic until a block was drawn and on its extracted netlist after it, unless a
 scratch deck is named. Scratch decks were copies of the decks that signoff
 wrote, run by hand with ngspice.
 
@@ -564,3 +564,90 @@ wrote, run by hand with ngspice.
    7.52 mV with 10 in one ss_cold sample, because a step still lags by
    about 6 % at the comparator's filter when the next firing samples. The
    trip is now read on the comparator's filtered inputs.
+
+12. Leaf layouts
+----------------
+
+12.1 Contact spacing on wide fingers
+   Buffer fingers of 90.625 and 78.125 um failed licon.2, mcon.2 and li.5,
+   because the shared island function centres its contact columns on half
+   the width, which falls between 5 nm grid points for those widths. The
+   buffer's script draws such islands with every contact column on the grid
+   point just below the middle, and a tap column whose middle is off the
+   grid 5 nm shorter. The overflow block uses widths that are multiples of
+   10 nm.
+
+12.2 Diffusion too far from a tap
+   Magic's LU.2 and LU.3 failed in the buffer, the overflow block and the
+   comparator, where islands of 40 to 100 um fingers stood more than 15 um
+   from a tap. Tap columns now stand between the islands, each with its own
+   dummy poly, and n-tap columns beside the comparator's pfets.
+
+12.3 Vias and wires too close to a MIM
+   capm.2b and capm.11 failed in the buffer, the overflow block and the
+   comparator, where via stacks and straps stood within 1.2 to 1.34 um of a
+   capacitor. The capacitors were moved out.
+
+12.4 Implant and poly contact spacing
+   Each buffer amplifier unit's gate bar had its own NPC box, 0.11 um from
+   the next (npc.2), and the overflow block's xmfa and xmfb implants stood
+   0.24 um apart (psdm.1). One box now covers each row of bars and one
+   implant the pair.
+
+12.5 Comparator decided to one side
+   The first drawn comparator had an offset of -3 to -4 mV, so it read q
+   high at both +1 mV and -1 mV and cmp_decision failed. Its outputs move
+   about 15 mV for each fF of imbalance, and clkb coupled more to outp, the
+   cross-coupling tracks stood at different heights and the NOR inputs ran
+   beside the clock inverter. The differential tracks are now mirror images
+   that cross once, clkb runs on two mirrored met4 lines and the inverter
+   has its own row at the top edge. A scratch run gave an offset within
+   about 0.25 mV at tt and ss_cold.
+
+12.6 dp and dn wired differently in LVS
+   After the q and qb tracks were crossed, their labels stood on the wrong
+   side of the crossing. The labels were moved.
+
+12.7 Buffer outputs at 54 fF
+   The first buffer drawing loaded sigp and sign with 54 fF each. The
+   output straps were moved beside the loads and the riser narrowed, which
+   gave 39 and 40 fF, and the redrawing with wider fingers 36.9 and
+   37.5 fF. About 30 fF is coupling between the common gate's fingers.
+
+12.8 Overflow sink at 6 mA against 15 mA
+   The block's own row overflow_sink reads 4.54 to 6.50 mA, with the
+   schematic and the layout alike. With xm2 off, the 9.6 kohm between the
+   split tails lets only about 29 uA of xmt2's current reach xm1, so the
+   drive diode gets about 280 uA and the sink about 6 mA. This is the cause
+   recorded for hq_anode and hq_loop (10.3, 10.4), and the row stands
+   pending with them.
+
+12.9 Energy time constant of 299 ns against 250 ns
+   A first row of 150 to 250 ns, taken from the plan's loads of about
+   200 ns, missed at ss_cold and ss_hot (281 and 299 ns), where res_high_po
+   and the MIMs are both high and Magic adds about 2.5 pF a load. The loads
+   only need to be long against the decay and to settle within the 1 us
+   that the sequence gives the energy path, so the row is 150 to 333 ns.
+
+12.10 Probes of device currents voided the runs
+   hq_rest and hq_loop read the sink's current as @m.xdut.xov.xmkc1[id],
+   and loop read the PMOS loads' vdsat, names that an extracted netlist does
+   not have. hq_rest now runs as a command that finds the cascode's fingers
+   between the anode and kx in the netlist and sums their drain currents
+   with the sign of each. hq_loop no longer prints the sink's current
+   (overflow_sink measures it), and loop prints the loads' source-drain
+   voltage in place of their margin over vdsat.
+
+12.11 Channel benches 1.8 times slower extracted
+   With the leaves first drawn, a trim run at tt took 181 s against 100 s
+   on the schematics, and other channel benches grew alike. Every finger is
+   an instance (187 in the overflow block for 40 devices, 95 in the buffer
+   for 16), and the extracted capacitors cost as much again: a scratch spe
+   deck ran in 29 s without them and 45 s with them. The overflow block was
+   redrawn with 89 transistors and the buffer with 59, the trim bench's
+   noise sequence is held 4 ns with 200 ps edges instead of 2 ns with
+   10 ps (the same noise at the filtered inputs), and the kit cells at the
+   channel's top level stay the kit's SPICE, which left out 410 extracted
+   capacitors. A trim run at tt then took 105 s. A ground bench with 0.5 us
+   windows in place of 1.1 us read half the spur, because the ripple it
+   reads holds the slow settling as well, so its windows were kept.

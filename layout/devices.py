@@ -129,27 +129,34 @@ def vwire(canvas, layer, x, y0, y1, width):
     canvas.box(layer, x - width / 2, y0, x + width / 2, y1)
 
 
-def ptap(canvas, x0, y0, x1, y1, metal=True):
-    """Substrate tap strip with li, and met1 over it unless told."""
+def tap(canvas, x0, y0, x1, y1, implant, metal=True):
+    """Tap strip with li, and met1 over it unless told."""
     canvas.box(TAP, x0, y0, x1, y1)
-    canvas.box(PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    canvas.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     cut_array(canvas, LICON, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
     canvas.box(LI, x0, y0, x1, y1)
     if metal:
         cut_array(canvas, MCON, x0 + 0.1, y0 + 0.06, x1 - 0.1, y1 - 0.06, 0.17, 0.19)
         canvas.box(MET1, x0, y0 - 0.03, x1, y1 + 0.03)
+
+
+def ptap(canvas, x0, y0, x1, y1, metal=True):
+    """Substrate tap strip."""
+    tap(canvas, x0, y0, x1, y1, PSDM, metal)
 
 
 def ntap(canvas, x0, y0, x1, y1, metal=True):
-    """n-well tap strip with li, met1 over it unless told, in its own well."""
-    canvas.box(TAP, x0, y0, x1, y1)
-    canvas.box(NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    """n-well tap strip in its own well."""
+    tap(canvas, x0, y0, x1, y1, NSDM, metal)
     canvas.box(NWELL, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
-    cut_array(canvas, LICON, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
-    canvas.box(LI, x0, y0, x1, y1)
-    if metal:
-        cut_array(canvas, MCON, x0 + 0.1, y0 + 0.06, x1 - 0.1, y1 - 0.06, 0.17, 0.19)
-        canvas.box(MET1, x0, y0 - 0.03, x1, y1 + 0.03)
+
+
+def save(layout, top, path):
+    """Writes the block's GDS and prints its size."""
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path)
+    box = top.dbbox()
+    print(f"{top.name}: {box.width():.2f} x {box.height():.2f} um -> {path}")
 
 
 def via3(canvas, x, y):
@@ -222,14 +229,19 @@ def mos(canvas, x, y, width, length, fingers, bar="top", spread=None, heads=Fals
         canvas.box(LVTN, island.x0 - 0.18, y - 0.18, island.x1 + 0.18, y + width + 0.18)
 
     # source and drain strips
-    count = max(1, int((width - 0.12 + 0.17) / 0.34 + 1e-6))
-    li_y0 = y + width / 2 - (count * 0.34 - 0.17) / 2 - 0.08
-    li_y1 = y + width / 2 + (count * 0.34 - 0.17) / 2 + 0.08
+    # The columns are centred on the grid point at or just below the middle,
+    # because for a width of an odd number of 5 nm steps (90.625 um) cuts
+    # centred on the middle snap unevenly and break their spacing.
+    middle = snap(y + width / 2 - GRID / 4)
+    slack = GRID if abs(middle - (y + width / 2)) > GRID / 10 else 0.0
+    count = max(1, int((width - slack - 0.12 + 0.17) / 0.34 + 1e-6))
+    licon_half = (count * 0.34 - 0.17) / 2
+    li_y0, li_y1 = middle - licon_half - 0.08, middle + licon_half + 0.08
     count = max(1, int((li_y1 - li_y0 + 0.19) / 0.36 + 1e-6))
-    m1_y0 = y + width / 2 - (count * 0.36 - 0.19) / 2 - 0.06
-    m1_y1 = y + width / 2 + (count * 0.36 - 0.19) / 2 + 0.06
+    m1_y0 = middle - (count * 0.36 - 0.19) / 2 - 0.06
+    m1_y1 = middle + (count * 0.36 - 0.19) / 2 + 0.06
     for sx in strips:
-        cut_array(canvas, LICON, sx - 0.085, y + 0.06, sx + 0.085, y + width - 0.06, 0.17, 0.17)
+        cut_array(canvas, LICON, sx - 0.085, middle - licon_half, sx + 0.085, middle + licon_half, 0.17, 0.17)
         canvas.box(LI, sx - 0.085, li_y0, sx + 0.085, li_y1)
         cut_array(canvas, MCON, sx - 0.085, li_y0, sx + 0.085, li_y1, 0.17, 0.19)
         canvas.box(MET1, sx - STUB / 2, min(y, m1_y0), sx + STUB / 2, max(y + width, m1_y1))
@@ -259,13 +271,22 @@ def mos(canvas, x, y, width, length, fingers, bar="top", spread=None, heads=Fals
     return island
 
 
-def gate_bar(canvas, x0, y0, x1):
-    """Poly bar strapped by li and met1 along its length."""
+def li_bar(canvas, x0, x1, y0, pads=()):
+    """Poly gate bar strapped by li, with met1 only at the pads, so that
+    strips can cross it on met1."""
     y1 = y0 + 0.33
     canvas.box(POLY, x0, y0, x1, y1)
     cut_array(canvas, LICON, x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08, 0.17, 0.17)
     canvas.box(NPC, x0 - 0.1, y0 - 0.02, x1 + 0.1, y1 + 0.02)
     canvas.box(LI, x0, y0, x1, y1)
+    for x in pads:
+        mcon(canvas, x, (y0 + y1) / 2, li=False)
+
+
+def gate_bar(canvas, x0, y0, x1):
+    """Poly bar strapped by li and met1 along its length."""
+    y1 = y0 + 0.33
+    li_bar(canvas, x0, x1, y0)
     cut_array(canvas, MCON, x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08, 0.17, 0.19)
     canvas.box(MET1, x0, y0, x1, y1)
     return (x0, y0, x1, y1)
@@ -340,9 +361,19 @@ class Channel:
 
     def __init__(self, top, nets):
         self.y = {net: top - index * TRACK for index, net in enumerate(nets)}
+        self.spans = {}
 
     def track(self, canvas, net, x0, x1):
         hwire(canvas, MET2, x0, x1, self.y[net])
+
+    def reach(self, net, x):
+        """Widens the net's track to reach x; draw() draws it."""
+        low, high = self.spans.get(net, (x, x))
+        self.spans[net] = (min(low, x), max(high, x))
+
+    def draw(self, canvas):
+        for net, (low, high) in self.spans.items():
+            self.track(canvas, net, low - 0.2, high + 0.2)
 
     def bottom(self):
         return min(self.y.values()) - 0.16
@@ -355,6 +386,13 @@ def stub(canvas, x, y_from, y_to):
     """met1 stub from a strip to a track, with a via1 on the track."""
     vwire(canvas, MET1, x, min(y_from, y_to), max(y_from, y_to), STUB)
     via1(canvas, x, y_to)
+
+
+def link(canvas, x, ys):
+    """met3 riser through the given heights, a via2 at each."""
+    for y in ys:
+        via2(canvas, x, y)
+    vwire(canvas, MET3, x, min(ys) - 0.25, max(ys) + 0.25, 0.5)
 
 
 def via1_row(canvas, x0, x1, y):

@@ -1,14 +1,13 @@
 # ---------------------------------------------------------------------------
 # ennlux_bias.py : draws the reference diode and vbn's filter
 # ---------------------------------------------------------------------------
-import os
 import sys
 
 import klayout.db as db
 
 from devices import (
     MET1, MET2, MET3, MET4, STUB,
-    Canvas, hwire, mim, mos, ptap, resistor, stack, via1, via3, vwire,
+    Canvas, hwire, mim, mos, ptap, resistor, stack, via1, via3, vwire, save,
 )
 
 
@@ -66,10 +65,7 @@ def bias(path):
     canvas.label(MET2, "ibias", (drain + low[0]) / 2, low[1])
     canvas.label(MET1, "vbn", high[0], high[1] - 0.6)
 
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-    box = top.dbbox()
-    print(f"ennlux_bias: {box.width():.2f} x {box.height():.2f} um -> {path}")
+    save(layout, top, path)
 
 
 if __name__ == "__main__":

@@ -1,15 +1,14 @@
 # ---------------------------------------------------------------------------
 # ennlux_core.py : draws the core, three stages and the trim DAC
 # ---------------------------------------------------------------------------
-import os
 import sys
 
 import klayout.db as db
 
 from devices import (
     INVERTER, LI, MET1, MET2, MET3, NPC, NSDM, STUB, TRACK,
-    Canvas, Channel, cut_array, gate_bar, hwire, mcon, mos, place_kit_cell, ptap,
-    resistor, stack, stub, via1, via1_row, via2, vwire, well_tap,
+    Canvas, Channel, gate_bar, hwire, mcon, mos, place_kit_cell, ptap, resistor, stack, stub, via1,
+    via1_row, via2, vwire, well_tap, save,
 )
 
 
@@ -429,10 +428,7 @@ def core(path):
     canvas.label(MET2, "outp", core_x1 - 0.3, stages[2]["outputs"]["outp"])
     canvas.label(MET2, "outn", core_x1 - 0.3, stages[2]["outputs"]["outn"])
 
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-    box = top.dbbox()
-    print(f"ennlux_core: {box.width():.2f} x {box.height():.2f} um -> {path}")
+    save(layout, top, path)
 
 
 if __name__ == "__main__":

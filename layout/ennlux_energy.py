@@ -1,14 +1,14 @@
 # ---------------------------------------------------------------------------
 # ennlux_energy.py : draws the energy loads and their followers
 # ---------------------------------------------------------------------------
-import os
 import sys
 
 import klayout.db as db
 
 from devices import (
     MET1, MET2, MET3, MET4, NWELL, TRACK, VIA3,
-    Canvas, Channel, gate_bar, hwire, mcon, mim, mos, ntap, ptap, resistor, stack, stub, via1, via2, vwire,
+    Canvas, Channel, gate_bar, hwire, link, mcon, mim, mos, ntap, ptap, resistor, save, stack, stub,
+    via1, via2,
 )
 
 
@@ -91,13 +91,6 @@ def device_row(canvas, entries, x0, pmos):
     return strips, bars, x - GAP
 
 
-def link(canvas, x, ys):
-    """met3 riser through the given heights, a via2 at each."""
-    for y in ys:
-        via2(canvas, x, y)
-    vwire(canvas, MET3, x, min(ys) - 0.25, max(ys) + 0.25, 0.5)
-
-
 def mim_array(canvas, tracks):
     """Six units, each with a met3 tab to its net's track between the rows.
 
@@ -143,12 +136,6 @@ def energy(path):
     chan_a = Channel(A_TOP, A_NETS)
     chan_b = Channel(B_TOP, B_NETS)
     chan_c = Channel(C_TOP, C_NETS)
-    spans = {}
-
-    def reach(channel, net, x):
-        key = (id(channel), net)
-        low, high = spans.get(key, (x, x))
-        spans[key] = (min(low, x), max(high, x))
 
     # rows and their taps
     n_strips, n_bars, n_x1 = device_row(canvas, N_ROW, ROW_X0, pmos=False)
@@ -164,13 +151,13 @@ def energy(path):
 
     for net, sx, sy in n_strips:
         stub(canvas, sx, sy, chan_a.y[net])
-        reach(chan_a, net, sx)
+        chan_a.reach(net, sx)
     for net, sx, sy in p_strips:
         stub(canvas, sx, sy, chan_c.y[net])
-        reach(chan_c, net, sx)
+        chan_c.reach(net, sx)
     for net, bx, by in n_bars + p_bars:
         stub(canvas, bx, by, chan_b.y[net])
-        reach(chan_b, net, bx)
+        chan_b.reach(net, bx)
 
     # loads: resistors between dummies, then the MIM array
     res_x0 = n_x1 + 2.0
@@ -183,15 +170,15 @@ def energy(path):
             canvas.box(MET1, x + 0.02, low[1], x + 1.39, high[1])
             continue
         via1(canvas, low[0], chan_a.y[net])
-        reach(chan_a, net, low[0])
+        chan_a.reach(net, low[0])
     strap_x1 = res_x0 + (len(RES_ORDER) - 1) * RES_PITCH + 1.41
     hwire(canvas, MET1, res_x0, strap_x1, head_y["top"], 1.6)
     vdd_x = res_x0 + RES_PITCH + 0.7
     stack(canvas, vdd_x, head_y["top"], MET3)
     link(canvas, vdd_x, [head_y["top"], chan_a.y["vdd"]])
-    reach(chan_a, "vdd", vdd_x)
+    chan_a.reach("vdd", vdd_x)
     for net in ("slp", "sln"):
-        reach(chan_a, net, MIM_X0 + 2 * (MIM_SIZE + MIM_GAP) + MIM_SIZE - 10.0)
+        chan_a.reach(net, MIM_X0 + 2 * (MIM_SIZE + MIM_GAP) + MIM_SIZE - 10.0)
     corner = mim_array(canvas, chan_a)
 
     # MIM top plates down to the resistors' vdd strap
@@ -207,9 +194,9 @@ def energy(path):
         x = LINK_X0 + index * LINK_PITCH
         ys = []
         for channel in (chan_a, chan_b, chan_c):
-            if (id(channel), net) in spans:
+            if net in channel.spans:
                 ys.append(channel.y[net])
-                reach(channel, net, x)
+                channel.reach(net, x)
         rail = {"vss": VSS_Y, "vdd": VDD_Y}.get(net)
         if rail:
             stack(canvas, x, sum(rail) / 2, MET2)
@@ -225,21 +212,15 @@ def energy(path):
     # ports on the left edge
     for channel, nets in ((chan_a, ["eoutp", "eoutn", "slp", "sln"]), (chan_b, ["vbn", "hq_en"])):
         for net in nets:
-            reach(channel, net, 0.2)
+            channel.reach(net, 0.2)
             canvas.label(MET2, net, 0.4, channel.y[net])
     canvas.label(MET1, "vss", 0.4, sum(VSS_Y) / 2)
     canvas.label(MET1, "vdd", 0.4, sum(VDD_Y) / 2)
 
     for channel in (chan_a, chan_b, chan_c):
-        for net in channel.y:
-            if (id(channel), net) in spans:
-                low, high = spans[(id(channel), net)]
-                channel.track(canvas, net, low - 0.2, high + 0.2)
+        channel.draw(canvas)
 
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-    box = top.dbbox()
-    print(f"ennlux_energy: {box.width():.2f} x {box.height():.2f} um -> {path}")
+    save(layout, top, path)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,13 @@
 # ---------------------------------------------------------------------------
 # ennlux_follower.py : draws the output followers and their sinks
 # ---------------------------------------------------------------------------
-import os
 import sys
 
 import klayout.db as db
 
 from devices import (
-    LICON, LI, MET1, MET2, NPC, POLY, STUB,
-    Canvas, cut_array, hwire, mcon, mos, ptap, stub, via1, vwire,
+    MET1, MET2, POLY, STUB,
+    Canvas, hwire, li_bar, mos, ptap, save, stub, via1, vwire,
 )
 
 
@@ -29,17 +28,6 @@ SINK_X      = -6.33       # left side; the right one is its mirror
 FOLLOWER_X  = -4.83
 TAP_X       = -7.13       # substrate columns at both edges and on the axis
 EDGE        = 7.33
-
-
-def li_bar(canvas, x0, x1, y0, pads):
-    """Poly gate bar strapped by li only, met1 just at the pads."""
-    y1 = y0 + 0.33
-    canvas.box(POLY, x0, y0, x1, y1)
-    cut_array(canvas, LICON, x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08, 0.17, 0.17)
-    canvas.box(NPC, x0 - 0.1, y0 - 0.02, x1 + 0.1, y1 + 0.02)
-    canvas.box(LI, x0, y0, x1, y1)
-    for x in pads:
-        mcon(canvas, x, (y0 + y1) / 2, li=False)
 
 
 def side(canvas):
@@ -107,10 +95,7 @@ def follower(path):
         canvas.label(MET2, inp, x, IN_Y)
         canvas.label(MET2, out, x, OUT_Y)
 
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-    box = top.dbbox()
-    print(f"ennlux_follower: {box.width():.2f} x {box.height():.2f} um -> {path}")
+    save(layout, top, path)
 
 
 if __name__ == "__main__":

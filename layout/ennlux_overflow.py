@@ -1,15 +1,14 @@
 # ---------------------------------------------------------------------------
 # ennlux_overflow.py : draws the overflow sink and its slices
 # ---------------------------------------------------------------------------
-import os
 import sys
 
 import klayout.db as db
 
 from devices import (
     LI, LVTN, MET1, MET2, MET3, MET4, NSDM, NWELL, POLY, PSDM, STUB, TAP, TRACK, VIA2, VIA3,
-    Canvas, Channel, cut_array, gate_bar, hwire, mcon, mim, mos, ntap, ptap, resistor, snap, stack, stub,
-    via1, via2, vwire,
+    Canvas, Channel, cut_array, gate_bar, hwire, link, mcon, mim, mos, ntap, ptap, resistor, save,
+    snap, stack, stub, via1, via2, vwire,
 )
 
 
@@ -379,13 +378,6 @@ LINK_X0 = 0.8
 LINK_PITCH = 0.85
 
 
-def link(canvas, x, ys):
-    """met3 riser through the given heights, a via2 at each."""
-    for y in ys:
-        via2(canvas, x, y)
-    vwire(canvas, MET3, x, min(ys) - 0.25, max(ys) + 0.25, 0.5)
-
-
 # ---------------------------------------------------------------------------
 # Passives to the right of the array
 # ---------------------------------------------------------------------------
@@ -410,12 +402,6 @@ def overflow(path):
     chan_a = Channel(A_TOP, A_NETS)
     chan_b = Channel(B_TOP, B_NETS)
     chan_c = Channel(C_TOP, C_NETS)
-    spans = {}
-
-    def reach(channel, net, x):
-        key = (id(channel), net)
-        low, high = spans.get(key, (x, x))
-        spans[key] = (min(low, x), max(high, x))
 
     # device rows; the fast path starts past the n row's end
     n_strips, n_bars, n_taps, n_x1 = device_row(canvas, N_ROW, False, ROW_X0)
@@ -453,19 +439,19 @@ def overflow(path):
     # strips and bars to their tracks
     for net, sx, sy in n_strips:
         stub(canvas, sx, sy, chan_a.y[net])
-        reach(chan_a, net, sx)
+        chan_a.reach(net, sx)
     for net, sx, sy in p_strips:
         stub(canvas, sx, sy, chan_c.y[net])
-        reach(chan_c, net, sx)
+        chan_c.reach(net, sx)
     for net, bx, by in n_bars + p_bars + f_bars:
         stub(canvas, bx, by, chan_b.y[net])
-        reach(chan_b, net, bx)
+        chan_b.reach(net, bx)
 
     # the array's risers and bars
     for name, net in (("ov_l", "ov"), ("ly", "ly"), ("ov_r", "ov")):
         x = array["risers"][name]
         link(canvas, x, [array["riser_y"], chan_a.y[net]])
-        reach(chan_a, net, x)
+        chan_a.reach(net, x)
 
     # links at the left edge
     link_x = {net: LINK_X0 + index * LINK_PITCH for index, net in enumerate(LINKS)}
@@ -473,9 +459,9 @@ def overflow(path):
     for net, x in link_x.items():
         ys = []
         for channel in channels:
-            if (id(channel), net) in spans:
+            if net in channel.spans:
                 ys.append(channel.y[net])
-                reach(channel, net, x)
+                channel.reach(net, x)
         if net == "vss":
             stack(canvas, x, sum(VSS_Y) / 2, MET2)
             ys.append(sum(VSS_Y) / 2)
@@ -508,11 +494,11 @@ def overflow(path):
     hwire(canvas, MET1, array["vcas_bar"][0] - 1.0, vcas_x + 0.13, array["vcas_bar"][1], 0.33)
     stack(canvas, vcas_x, array["vcas_bar"][1], MET2)
     link(canvas, vcas_x, [array["vcas_bar"][1], chan_a.y["vcas"]])
-    reach(chan_a, "vcas", vcas_x)
+    chan_a.reach("vcas", vcas_x)
     in_x = array["left"] + 0.5
     vwire(canvas, MET3, in_x, array["in_top"] - 1.0, chan_a.y["in"] + 0.25, 0.5)
     via2(canvas, in_x, chan_a.y["in"])
-    reach(chan_a, "in", in_x)
+    chan_a.reach("in", in_x)
 
     # MIM beside the array, its top plate on the anode bus through met4
     mim_x = vcas_x + 2.0
@@ -530,26 +516,26 @@ def overflow(path):
     hwire(canvas, MET1, fa_x, fb_x + 0.35, fa_top[1], 1.0)
     head_to(canvas, (fa_head[0], fa_head[1]), chan_b.y["fa"])
     vwire(canvas, MET3, fa_head[0], 34.0, fa_head[1], 0.5)
-    reach(chan_b, "fa", fa_head[0])
+    chan_b.reach("fa", fa_head[0])
     head_to(canvas, fb_head, chan_b.y["fb"])
-    reach(chan_b, "fb", fb_head[0])
+    chan_b.reach("fb", fb_head[0])
     rs_x = mim_x + 8.0
     low, high = resistor(canvas, rs_x, res_y, 1.41, 40.0)
     head_to(canvas, (low[0] - 0.4, low[1]), chan_a.y["s1"])
     head_to(canvas, (high[0] + 0.4, high[1]), chan_a.y["s2"])
-    reach(chan_a, "s1", low[0] - 0.4)
-    reach(chan_a, "s2", high[0] + 0.4)
+    chan_a.reach("s1", low[0] - 0.4)
+    chan_a.reach("s2", high[0] + 0.4)
     rv_x = mim_x + 12.0
     low, high = resistor(canvas, rv_x, res_y, 1.41, 26.0)
     head_to(canvas, (low[0] - 0.4, low[1]), chan_a.y["vr"])
     head_to(canvas, (high[0] + 0.4, high[1]), chan_a.y["vss"])
-    reach(chan_a, "vr", low[0] - 0.4)
-    reach(chan_a, "vss", high[0] + 0.4)
+    chan_a.reach("vr", low[0] - 0.4)
+    chan_a.reach("vss", high[0] + 0.4)
 
     # ports on the left edge
     for channel, nets in ((chan_a, ["dum", "slp", "sln"]), (chan_b, ["gsig", "gsen", "gdum", "vbn", "hq_en"])):
         for net in nets:
-            reach(channel, net, 0.2)
+            channel.reach(net, 0.2)
             canvas.label(MET2, net, 0.4, channel.y[net])
     canvas.label(MET1, "vss", 0.4, sum(VSS_Y) / 2)
     canvas.label(MET1, "vdd", 0.4, sum(VDD_Y) / 2)
@@ -557,15 +543,9 @@ def overflow(path):
 
     # tracks
     for channel in (chan_a, chan_b, chan_c):
-        for net in channel.y:
-            if (id(channel), net) in spans:
-                low, high = spans[(id(channel), net)]
-                channel.track(canvas, net, low - 0.2, high + 0.2)
+        channel.draw(canvas)
 
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-    box = top.dbbox()
-    print(f"ennlux_overflow: {box.width():.2f} x {box.height():.2f} um -> {path}")
+    save(layout, top, path)
 
 
 if __name__ == "__main__":

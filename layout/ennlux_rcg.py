@@ -1,16 +1,14 @@
 # ---------------------------------------------------------------------------
 # ennlux_rcg.py : draws the current buffer, signal and dummy sides
 # ---------------------------------------------------------------------------
-import os
 import sys
 
 import klayout.db as db
 
 from devices import (
-    DIFF, GRID, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM, STUB,
-    VIA1, VIA2, VIA3,
-    Canvas, Channel, Island, cut_array, gate_bar, hwire, mim, mos, ntap, ptap, resistor, snap,
-    stack, stub, via1, via2, via3, vwire,
+    GRID, MET1, MET2, MET3, MET4, NPC, NWELL, POLY, STUB, VIA1, VIA2, VIA3,
+    Canvas, Channel, cut_array, gate_bar, hwire, mim, mos, ntap, ptap, resistor, stack, stub, via1,
+    via2, via3, vwire, save,
 )
 
 
@@ -119,48 +117,6 @@ def sources(islands, patterns):
 # ---------------------------------------------------------------------------
 # Islands and rows: islands with dummy poly, tap columns between them
 # ---------------------------------------------------------------------------
-def wide_mos(canvas, x, y, width, length, fingers, bar="top", pmos=False, lvt=False):
-    """mos() for a finger width whose half is off the 5 nm grid.
-
-    mos() centres the contact columns on width / 2. For 89.285 and 90.625 um
-    that point lies between two grid points, the cuts then snap unevenly and
-    break the licon, mcon and li spacing. Here every column is centred on
-    the grid point just below the middle instead.
-    """
-    strips = [x + 0.145 + index * (length + 0.31) for index in range(fingers + 1)]
-    gates = [(sx + 0.155, sx + 0.155 + length) for sx in strips[:-1]]
-    island = Island(strips, gates, None)
-    island.x0, island.x1 = x, strips[-1] + 0.145
-    island.y0, island.y1 = y, y + width
-
-    canvas.box(DIFF, island.x0, y, island.x1, y + width)
-    canvas.box(PSDM if pmos else NSDM, island.x0 - 0.13, y - 0.13, island.x1 + 0.13, y + width + 0.13)
-    if pmos:
-        canvas.box(NWELL, island.x0 - 0.18, y - 0.18, island.x1 + 0.18, y + width + 0.18)
-    if lvt:
-        canvas.box(LVTN, island.x0 - 0.18, y - 0.18, island.x1 + 0.18, y + width + 0.18)
-
-    # source and drain strips, every column centred on middle
-    middle = snap(y + width / 2 - GRID / 4)
-    count = int((width - GRID - 0.12 + 0.17) / 0.34 + 1e-6)
-    licon_half = (count * 0.34 - 0.17) / 2
-    li_half = licon_half + 0.08
-    count = int((2 * li_half + 0.19) / 0.36 + 1e-6)
-    m1_half = (count * 0.36 - 0.19) / 2 + 0.06
-    for sx in strips:
-        cut_array(canvas, LICON, sx - 0.085, middle - licon_half, sx + 0.085, middle + licon_half, 0.17, 0.17)
-        canvas.box(LI, sx - 0.085, middle - li_half, sx + 0.085, middle + li_half)
-        cut_array(canvas, MCON, sx - 0.085, middle - li_half, sx + 0.085, middle + li_half, 0.17, 0.19)
-        canvas.box(MET1, sx - STUB / 2, min(y, middle - m1_half), sx + STUB / 2, max(y + width, middle + m1_half))
-
-    # gates, joined above unless left open
-    for gx0, gx1 in gates:
-        canvas.box(POLY, gx0, y - 0.13, gx1, y + width + 0.25)
-    if bar == "top":
-        island.bar = gate_bar(canvas, gates[0][0], y + width + 0.25, gates[-1][1])
-    return island
-
-
 def island_width(fingers, length):
     return 0.6 + fingers * length + (fingers - 1) * 0.31
 
@@ -193,9 +149,7 @@ def row(canvas, islands, gaps, pmos=False):
             x += TAP_W + 0.35 + length + 0.3
         else:
             x += 0.3
-        half = width / 2
-        draw = mos if abs(half / GRID - round(half / GRID)) < 1e-6 else wide_mos
-        island = draw(canvas, x, y, width, length, fingers, pmos=pmos, **options)
+        island = mos(canvas, x, y, width, length, fingers, pmos=pmos, **options)
         canvas.box(POLY, x - 0.3 - length, y - 0.13, x - 0.3, y + width + 0.13)
         drawn.append(island)
         x = island.x1
@@ -529,10 +483,7 @@ def rcg(path):
     canvas.label(MET2, "gsig_b", -SPINE_IN[0] + 0.8, gate_tracks.y["gsig_b"])
     canvas.label(MET2, "gdum_b", STACK_X - 1.0, gate_tracks.y["gdum_b"])
 
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-    box = top.dbbox()
-    print(f"ennlux_rcg: {box.width():.2f} x {box.height():.2f} um -> {path}")
+    save(layout, top, path)
 
 
 if __name__ == "__main__":

@@ -1,15 +1,14 @@
 # ---------------------------------------------------------------------------
 # ennlux_strongarm.py : draws the comparator, its filters and latch
 # ---------------------------------------------------------------------------
-import os
 import sys
 
 import klayout.db as db
 
 from devices import (
     LICON, LI, LVTN, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, STUB,
-    Canvas, cut_array, hwire, mcon, mim, mos, ntap, place_kit_cell, ptap, resistor,
-    stack, stub, via1, via2, via3, vwire, well_tap,
+    Canvas, hwire, li_bar, mcon, mim, mos, ntap, place_kit_cell, ptap, resistor, save, stack, stub,
+    via1, via2, via3, vwire, well_tap,
 )
 
 
@@ -70,21 +69,6 @@ NOR_X       = {"norq": -2.5, "norqb": 0.26}
 NOR_TAPS    = [-2.96, -1.12, -0.66, -0.2, 1.64]
 CLOCK_X     = -0.69
 CLOCK_TAPS  = [-1.15, 0.69]
-
-
-def li_bar(canvas, x0, x1, y0, pads):
-    """Poly gate bar strapped by li only, met1 just at the pads.
-
-    Strips cross it on met1, so it joins gates whose sources and drains
-    leave on both sides.
-    """
-    y1 = y0 + 0.33
-    canvas.box(POLY, x0, y0, x1, y1)
-    cut_array(canvas, LICON, x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08, 0.17, 0.17)
-    canvas.box(NPC, x0 - 0.1, y0 - 0.02, x1 + 0.1, y1 + 0.02)
-    canvas.box(LI, x0, y0, x1, y1)
-    for x in pads:
-        mcon(canvas, x, (y0 + y1) / 2, li=False)
 
 
 def bottom_bar(canvas, island, pads, x0=None, x1=None):
@@ -348,10 +332,7 @@ def strongarm(path):
     canvas.label(MET3, "q", NOR_TAPS[0] + 0.15, q_y)
     canvas.label(MET3, "qb", NOR_TAPS[0] + 0.15, qb_y)
 
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-    box = top.dbbox()
-    print(f"ennlux_strongarm: {box.width():.2f} x {box.height():.2f} um -> {path}")
+    save(layout, top, path)
 
 
 if __name__ == "__main__":

@@ -20,7 +20,7 @@ STYLE = [
     ((89, 44), 0x996633, 2),
     ((71, 20), 0x66cc33, 13),
 ]
-WIDTH = 1400
+SIZE = 1000     # pixels along the longer side
 
 
 def main(gds, png):
@@ -40,8 +40,9 @@ def main(gds, png):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     box = view.cellview(0).cell.dbbox().enlarged(2.0, 2.0)
-    height = max(200, min(2 * WIDTH, round(WIDTH * box.height() / box.width())))
-    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box, False)
+    scale = SIZE / max(box.width(), box.height())
+    width, height = round(scale * box.width()), round(scale * box.height())
+    view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":
