@@ -12,7 +12,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL_VVP  := build/rtl/ennlux_sar.vvp
 DAC      := cells/ennlux_dac.spice
 CORE_GDS := build/gds/ennlux_core.gds
-BLOCKS   := $(basename $(notdir $(filter-out layout/devices.py layout/plot.py,$(wildcard layout/*.py))))
+BLOCKS   := $(basename $(notdir $(wildcard layout/ennlux_*.py)))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODEL    := build/model/ennlux_channel.osdi
 
@@ -20,9 +20,9 @@ MODEL    := build/model/ennlux_channel.osdi
 RUN       ?= build/signoff/ennlux
 RUN_LABEL ?=
 
-.PHONY: setup all rtl dac gds lef model layout-png plots test channel crossings records-spread records-trains records-gain signoff check clean
+.PHONY: setup all rtl dac gds lef netlists model layout-png plots test channel crossings records-spread records-trains records-gain signoff check clean
 
-all: rtl dac gds lef model
+all: rtl dac gds lef netlists model
 
 # Python packages of the measurement code, tests and layout script
 setup:
@@ -58,6 +58,19 @@ lef: gds
 	@for block in $(BLOCKS); do \
 	  rm -f build/lef/$$block.lef; CELL=$$block magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/gds/$$block.lef.log 2>&1 || exit 1; \
 	  test -s build/lef/$$block.lef || { echo "no LEF for $$block" >&2; exit 1; }; done
+
+# The channel's benches simulate these: each drawn block extracted by
+# signoff from its own configuration, then its parallel fingers joined into
+# one transistor each. The core keeps the DAC's unit sources apart and only
+# loses its shorted dummies.
+netlists: gds
+	@mkdir -p build/extracted build/netlists
+	@for block in $(BLOCKS); do \
+	  config=signoff/$$block.toml; join=; \
+	  if [ $$block = ennlux_core ]; then config=signoff/core.toml; join=--dummies-only; fi; \
+	  rm -f build/extracted/$$block.spice; \
+	  $(SIGNOFF) extract $$config $$block > build/netlists/$$block.log 2>&1 || { cat build/netlists/$$block.log; exit 1; }; \
+	  $(PYTHON) layout/merge.py $$join build/extracted/$$block.spice build/netlists/$$block.spice || exit 1; done
 
 layout-png: gds
 	@for block in $(BLOCKS); do $(KLAYOUT_PYTHON) layout/plot.py build/gds/$$block.gds doc/layout_$$block.png || exit 1; done

@@ -648,6 +648,23 @@ wrote, run by hand with ngspice.
    noise sequence is held 4 ns with 200 ps edges instead of 2 ns with
    10 ps (the same noise at the filtered inputs), and the kit cells at the
    channel's top level stay the kit's SPICE, which left out 410 extracted
-   capacitors. A trim run at tt then took 105 s. A ground bench with 0.5 us
-   windows in place of 1.1 us read half the spur, because the ripple it
-   reads holds the slow settling as well, so its windows were kept.
+   capacitors. A trim run at tt then took 105 s, but CI on a fresh clone
+   still took 35 min 15 s and 14,440 s of user plus system time. Lumping
+   the 973 couplings under 0.5 fF to ground saved only 2 % and was dropped.
+   The benches now simulate each block's extraction with its parallel
+   fingers joined into one transistor (make netlists), which gives 336
+   transistors in the drawn blocks in place of 495 and a trim run of 87 s
+   against 131 s under the same load. A ground bench with 0.5 us windows in place of 1.1 us
+   read half the spur, because the ripple it reads holds the slow settling
+   as well, so its windows were kept.
+
+12.12 Recovery 5.8 mV at ss_cold with the leaves extracted
+   The first CI run on the extracted leaves gave recovery 5.79 mV at
+   ss_cold against 5 mV (3.61 mV with the leaves as schematics). With the
+   overflow block alone back on its schematic the figure was 4.14 mV, and
+   with the buffer alone 5.19 mV. Three changes were tried on the extracted
+   overflow block at ss_cold: no fast-path coupling (5.85 mV), a threshold
+   of 400 uA (6.99 mV) and of 250 uA (4.54 mV). The output settles
+   faster when the sink takes more of a 100-photoelectron event, so the
+   threshold is now 200 uA (xmth 40 um), which gives 2.59 mV, and the
+   sink's leakage at rest at ff_hot is 0.012 uA at most over 12 samples.
