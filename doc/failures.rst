@@ -664,7 +664,11 @@ wrote, run by hand with ngspice.
    overflow block alone back on its schematic the figure was 4.14 mV, and
    with the buffer alone 5.19 mV. Three changes were tried on the extracted
    overflow block at ss_cold: no fast-path coupling (5.85 mV), a threshold
-   of 400 uA (6.99 mV) and of 250 uA (4.54 mV). The output settles
-   faster when the sink takes more of a 100-photoelectron event, so the
-   threshold is now 200 uA (xmth 40 um), which gives 2.59 mV, and the
-   sink's leakage at rest at ff_hot is 0.012 uA at most over 12 samples.
+   of 400 uA (6.99 mV) and of 200 uA (2.59 mV). The output settles faster
+   when the sink takes more of a 100-photoelectron event, but at 200 uA the
+   sink stayed on into the SPE 500 ns after a 3000-photoelectron event
+   (hq_recovery 34 % at tt). The threshold is now 250 uA (xmth 50 um):
+   recovery 4.51 mV at ss_cold, hq_recovery 2.7 % at most over the
+   corners, and the sink's leakage at rest at ff_hot 0.004 uA at most over
+   12 samples. hq_linearity, which stands pending, reads 6.2 to 19.8 %
+   with it against 3.6 to 12.5 % at 300 uA.
