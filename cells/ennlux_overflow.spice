@@ -82,12 +82,12 @@ xrv     vr     vss           vss  sky130_fd_pr__res_high_po_1p41 l=26
 * ---------------------------------------------------------------------------
 * Split tails of 100 uA with 9.6 kohm between them. Both sides' currents are
 * mirrored five times into ov, one sourcing and one sinking, so they cancel
-* at rest at every corner. xmth's 250 uA then holds ov low until gsig has
-* fallen below gdum by its share, and the sink leaks 0.004 uA at most at
-* ff, 85 C (hq_rest, 12 samples). A 300 uA threshold left the channel's
-* output 5.8 mV off its rest 200 ns after a 100-photoelectron event at
-* ss_cold, because the sink then took less of the event, and 200 uA kept
-* the sink on into an SPE 500 ns after a 3000-photoelectron event.
+* at rest at every corner. xmth's 300 uA then holds ov near 0.15 V until
+* gsig has fallen below gdum by its share, and the sink leaks 0.13 uA at
+* most at ff, 85 C (hq_rest, 12 samples). A lower threshold settles the
+* output faster after a 100-photoelectron event, but at 250 uA the sink
+* leaked 0.31 uA at rest in one ff_hot sample and at 200 uA it stayed on
+* into an SPE 500 ns after a 3000-photoelectron event.
 xmt1    s1     vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=20     l=1           ad=5.8     as=5.8     pd=40.58   ps=40.58
 xmt2    s2     vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=20     l=1           ad=5.8     as=5.8     pd=40.58   ps=40.58
 xm1     a1     gdum   s1     vss  sky130_fd_pr__nfet_01v8     w=20     l=0.5         ad=5.8     as=5.8     pd=40.58   ps=40.58
@@ -99,7 +99,7 @@ xm5     a2     a2     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.5    
 xm6     nb     a2     vdd    vdd  sky130_fd_pr__pfet_01v8     w=40     l=0.5         ad=11.6    as=11.6    pd=80.58   ps=80.58
 xm7     nb     nb     vss    vss  sky130_fd_pr__nfet_01v8     w=15     l=0.5         ad=4.35    as=4.35    pd=30.58   ps=30.58
 xm8     ov     nb     vss    vss  sky130_fd_pr__nfet_01v8     w=15     l=0.5         ad=4.35    as=4.35    pd=30.58   ps=30.58
-xmth    ov     vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=50     l=1           ad=14.5    as=14.5    pd=100.58  ps=100.58
+xmth    ov     vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=60     l=1           ad=17.4    as=17.4    pd=120.58  ps=120.58
 
 * ---------------------------------------------------------------------------
 * Fast path

@@ -662,13 +662,18 @@ wrote, run by hand with ngspice.
    The first CI run on the extracted leaves gave recovery 5.79 mV at
    ss_cold against 5 mV (3.61 mV with the leaves as schematics). With the
    overflow block alone back on its schematic the figure was 4.14 mV, and
-   with the buffer alone 5.19 mV. Three changes were tried on the extracted
-   overflow block at ss_cold: no fast-path coupling (5.85 mV), a threshold
-   of 400 uA (6.99 mV) and of 200 uA (2.59 mV). The output settles faster
-   when the sink takes more of a 100-photoelectron event, but at 200 uA the
-   sink stayed on into the SPE 500 ns after a 3000-photoelectron event
-   (hq_recovery 34 % at tt). The threshold is now 250 uA (xmth 50 um):
-   recovery 4.51 mV at ss_cold, hq_recovery 2.7 % at most over the
-   corners, and the sink's leakage at rest at ff_hot 0.004 uA at most over
-   12 samples. hq_linearity, which stands pending, reads 6.2 to 19.8 %
-   with it against 3.6 to 12.5 % at 300 uA.
+   with the buffer alone 5.19 mV. The output settles faster when the sink
+   takes more of a 100-photoelectron event, so the attempts changed the
+   overflow block at ss_cold, each on the extracted channel:
+
+   - no fast-path coupling: 5.85 mV;
+   - a threshold of 400 uA: 6.99 mV;
+   - a threshold of 200 uA: 2.59 mV, but the sink then stayed on into the
+     SPE 500 ns after a 3000-photoelectron event (hq_recovery 34 % at tt);
+   - a threshold of 250 uA: 4.51 mV and hq_recovery 2.7 % at most, but the
+     sink leaked 0.311 uA at rest in one ff_hot sample against hq_rest's
+     0.3 uA (CI of commit 4c6b3b3);
+   - a threshold of 275 uA: 5.21 mV, with 0.192 uA at rest at ff_hot.
+
+   The threshold stays at 300 uA, where recovery reads 5.77 mV at ss_cold
+   with the joined netlists, and the row stands pending with that figure.

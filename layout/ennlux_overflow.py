@@ -253,7 +253,7 @@ N_ROW = [
     ("xm78",   15.0, 0.5,  2, ["nb", "vss", "ov"],             "nb",    ""),
     ("xmfr",   2.0,  0.5,  1, ["fb", "vss"],                   "fb",    ""),
     TAP_SLOT,
-    ("xmth",   50.0, 1.0,  1, ["ov", "vss"],                   "vbn",   ""),
+    ("xmth",   60.0, 1.0,  1, ["ov", "vss"],                   "vbn",   ""),
     TAP_SLOT,
 ]
 P_ROW = [
