@@ -171,7 +171,10 @@ def netlist_kinds(run):
 def netlist_words(run):
     """Short words for a title and a longer line for the footer."""
     extracted, schematic = netlist_kinds(run)
-    short = "extracted core" if "ennlux_core" in extracted else "schematic core"
+    if "ennlux_core" not in extracted:
+        short = "schematic core"
+    else:
+        short = "extracted core" if schematic else "extracted channel"
     parts = [f"extracted {', '.join(extracted)}"] * bool(extracted) + [f"schematic {', '.join(schematic)}"] * bool(schematic)
     return short, "; ".join(parts)
 

@@ -168,6 +168,9 @@ def test_netlists_told_apart(tmp_path):
     run = fake_run(tmp_path / "run")
     assert plots.netlist_kinds(run) == (["ennlux_core"], ["ennlux_rcg"])
     assert plots.netlist_words(run)[0] == "extracted core"
+    (run / "netlists" / "ennlux_rcg.schematic.spice").unlink()
+    (run / "netlists" / "ennlux_rcg.spice").write_text("* ennlux_rcg, extracted by Magic\n")
+    assert plots.netlist_words(run)[0] == "extracted channel"
 
 
 def test_netlist_of_unknown_kind_fails(tmp_path):

@@ -21,37 +21,44 @@ There is no offset-compensation loop, so the baseline does not move with the dar
 
 ## 1 Results
 
-The datasheet in doc/ gives the ports, the sequence, the performance over corners and mismatch with its plots, supply rejection, large events and the second range, the layout, the model, the logic and the limits of the design. The summary below comes from `.ci/run` on a fresh clone of commit 5961208 on 2026-12-23 with an empty HOME: 23 min 36 s on 8 cores and 10,109 s of user plus system time. The three longest benches were trim (48 runs, 5,520 s), ground (4 runs, 900 s) and channel (4 runs, 840 s), from the run folders' log times. It ran `signoff run` on signoff/core.toml (SIGNOFF PASS) and signoff/ennlux.toml (SIGNOFF OPEN, with the items of `signoff/pending` only). The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C, high resistors), ss_hot (1.71 V, 85 C, high resistors) and ff_hot (1.89 V, 85 C, low resistors), and the trim and hq_rest rows hold 12 fixed-seed mismatch samples at each. In every bench the core is the netlist extracted from its layout. The buffer, bias, overflow sink, energy path, followers, comparator and kit cells are schematics with estimated wire loads, which is why signoff reports the rows as met on the schematic.
+The datasheet in doc/ gives the ports, the sequence, the performance over corners and mismatch with its plots, supply rejection, large events and the second range, the layout, the model, the logic and the limits of the design. The summary below comes from `.ci/run` on a fresh clone of commit 1595f7c on 2026-12-23 with an empty HOME: 28 min 33 s on 8 cores and 11,320 s of user plus system time, within the 30 minutes and 12,000 s that CI allows, so that it also fits CI's 120 minutes on a 2-core machine. The three longest benches were trim (48 runs, 4,848 s), ground (4 runs, 1,284 s) and channel (4 runs, 940 s), from the run folders' file times. It ran `signoff run` on every configuration in signoff/: core.toml and the blocks' own ennlux_rcg, ennlux_energy, ennlux_follower, ennlux_strongarm and ennlux_bias (SIGNOFF PASS each), ennlux_overflow (SIGNOFF OPEN on its pending row) and ennlux.toml (SIGNOFF OPEN, with the items of `signoff/pending` only). The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C, high resistors), ss_hot (1.71 V, 85 C, high resistors) and ff_hot (1.89 V, 85 C, low resistors), and the trim and hq_rest rows hold 12 fixed-seed mismatch samples at each. In every bench of the channel each drawn block (core, buffer, overflow sink, energy path, followers, comparator, bias) is its netlist extracted from its layout with capacitance only, with its parallel fingers joined into one transistor (`make netlists`). The channel's top level is not drawn: the wiring between the blocks carries estimated loads and its kit cells are the kit's SPICE, which is why signoff reports the rows of benches that hold those cells as met on the schematic. The block rows come from each block alone, extracted.
 
-| Row | Limit | Worst | Source |
-|---|---|---|---|
-| spe_peak | at least 40 mV | 86.7 mV (ff_hot) | spe |
-| cascade_bw (and stretch) | at least 200 (300) MHz | 455 MHz (ss_hot) | cascade |
-| gain_span, gain_monotonic | at least 24 dB, at least 0 dB | 30.5 dB (ff_hot), 6e-6 dB (tt) | gain |
-| trim_offset | at most 20 mV | 11.7 mV (ss_cold) | trim |
-| trim_range (sigma), untrimmed_offset (sigma) | at most 0.25, printed | 0.151 (ff_hot), 39.7 mV (ss_cold) | trim |
-| search_code, search_clocks | at most 1 LSB, at most 64 | 1 LSB (tt), 60 clocks (tt) | trim |
-| trim_drift, search_noise (project rows) | at most 20 mV, 0.9 to 1.1 | 11.8 mV (ss_hot), 1.01 (ss_cold) | trim |
-| baseline | at most 5 mV | 0.0404 mV (ss_cold) | baseline |
-| power (tt) | at most 30 mW | 16 mW | channel, hq_en high |
-| function_typical, function | at least 40 mV | 195 mV, 85.8 mV (ff_hot) | channel, with the logic |
-| loop_signal, loop_dummy | at least 60 deg | 65.7 deg (ss_hot), 65.4 deg (ff_hot) | loop |
-| spe_snr_stretch (estimate from .noise) | at least 10 | 23.6 (ff_hot) | noise |
-| clock_spur, clock_spur_load (project rows) | at most 1 mV each | 0.337 mV (ss_cold), 0.418 mV (ss_cold) | ground, pins on the supplies and the anode, load low and high |
-| hq_linearity (project row) | at most 5 % | 7.18 % (ss_cold) | hq, unmet |
-| hq_rising (project row) | at least 0 mV | 1.96 mV (ss_hot) | hq |
-| hq_anode (project row) | at most 100 mV | 416 mV (ss_cold) | hq, unmet |
-| hq_recovery, hq_recovery_shift (project rows) | at most 10 %, at most 5 mV | 1.03 % (ss_cold), 2.23 mV (ss_cold) | hq |
-| hq_rest (project row) | at most 0.3 uA | 0.195 uA (ff_hot) | hq_rest, 12 samples |
-| hq_loop (project row) | at least 60 deg | no value | hq_loop, out of reach |
-| model_peak | at most 10 % | 4.7 % (ff_hot) | model against transistors |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | logic, RTL around the model |
-| flow_route, hold slack (fast) | 0, at least 0 ns | 0, 0.142 ns | flow, stock OpenROAD |
-| core_bw, core_symmetry (core.toml) | at least 200 MHz, at most 2 fF | 564 MHz (ss_hot), 1 fF (tt) | core alone |
-| dark_search, recovery, trim_monotonic (project rows) | 1 LSB, 5 mV, at least 0 mV | 0 LSB (tt), 3.61 mV (ss_cold), 2.3 mV (ff_hot) | channel, recovery, model |
-| psrr (project row) | at most 0.1 | 9.72 (ss_cold) | psrr, out of reach |
+| Row | Limit | Worst | Bench | Netlist |
+|---|---|---|---|---|
+| spe_peak | at least 40 mV | 83.1 mV (ff_hot) | spe | extracted channel |
+| cascade_bw (and stretch) | at least 200 (300) MHz | 458 MHz (ss_hot) | cascade | extracted channel |
+| gain_span, gain_monotonic | at least 24 dB, at least 0 dB | 30.5 dB (ff_hot), 6e-6 dB (tt) | gain | extracted channel |
+| trim_offset | at most 20 mV | 7.57 mV (ss_cold) | trim | extracted channel |
+| trim_range (sigma), untrimmed_offset (sigma) | at most 0.25, printed | 0.126 (ss_cold), 36.5 mV (ss_cold) | trim | extracted channel |
+| search_code, search_clocks | at most 1 LSB, at most 64 | 1 LSB (ss_hot), 60 clocks (tt) | trim | extracted channel |
+| trim_drift, search_noise (project rows) | at most 20 mV, 0.9 to 1.1 | 13.6 mV (ss_hot), 1.01 (ss_cold) | trim | extracted channel |
+| baseline | at most 5 mV | 0.0344 mV (ss_cold) | baseline | extracted channel |
+| power (tt) | at most 30 mW | 15.9 mW | channel, hq_en high | extracted channel |
+| function_typical, function | at least 40 mV | 189 mV, 82.2 mV (ff_hot) | channel, with the logic | extracted channel |
+| loop_signal, loop_dummy | at least 60 deg | 64.8 deg (ss_hot), 65.4 deg (ff_hot) | loop | extracted channel |
+| spe_snr_stretch (estimate from .noise) | at least 10 | 23.8 (ff_hot) | noise | extracted channel |
+| clock_spur, clock_spur_load (project rows) | at most 1 mV each | 0.299 mV (ss_cold), 0.37 mV (ss_cold) | ground, pins on the supplies and the anode, load low and high | extracted channel |
+| hq_linearity (project row) | at most 5 % | 12.4 % (tt) | hq, unmet | extracted channel |
+| hq_rising (project row) | at least 0 mV | 1.66 mV (ss_hot) | hq | extracted channel |
+| hq_anode (project row) | at most 100 mV | 435 mV (ss_cold) | hq, unmet | extracted channel |
+| hq_recovery, hq_recovery_shift (project rows) | at most 10 %, at most 5 mV | 3.03 % (tt), 1.83 mV (tt) | hq | extracted channel |
+| hq_rest (project row) | at most 0.3 uA | 0.126 uA (ff_hot) | hq_rest, 12 samples | extracted channel |
+| hq_loop (project row) | at least 60 deg | no value | hq_loop, out of reach | extracted channel |
+| model_peak | at most 10 % | 4.31 % (ff_hot) | model against transistors | model, extracted channel |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | logic, RTL around the model | RTL and model |
+| flow_route, hold slack (fast) | 0, at least 0 ns | 0, 0.142 ns | flow, stock OpenROAD | synthesised logic |
+| dark_search, trim_monotonic (project rows) | 1 LSB, at least 0 mV | 0 LSB (tt), 2.3 mV (ff_hot) | channel, model | extracted channel |
+| recovery (project row) | at most 5 mV | 5.77 mV (ss_cold) | recovery, unmet | extracted channel |
+| psrr (project row) | at most 0.1 | 13.6 (ss_cold) | psrr, out of reach | extracted channel |
+| core_bw, core_symmetry (core.toml) | at least 200 MHz, at most 2 fF | 571 MHz (ss_hot), 1 fF (tt) | core alone | extracted core |
+| rcg_rin (ennlux_rcg.toml) | at most 30 ohm | 6.07 ohm (ss_hot) | buffer alone | extracted block |
+| overflow_sink (ennlux_overflow.toml) | at least 15 mA | 4.54 mA (ss_cold) | overflow block alone, unmet | extracted block |
+| energy_tau (ennlux_energy.toml) | 150 to 333 ns | 183 ns (ff_hot), 299 ns (ss_hot) | energy block alone | extracted block |
+| follower_pole (ennlux_follower.toml) | at least 950 MHz | 1.69e+03 MHz (ss_hot) | followers alone | extracted block |
+| cmp_decision (ennlux_strongarm.toml) | at most 10 ns | 3.79 ns (ss_cold) | comparator alone | extracted block |
+| bias_mirror_error (ennlux_bias.toml) | at most 4 % | 3.32 % (ss_cold) | bias alone | extracted block |
 
-Four rows are not met and stand in `signoff/pending` with their figures. psrr (supply to differential output, 9.72 V/V at ss_cold against 0.1) and hq_loop (no phase margin at a steady 12 mA) are out of reach for this buffer after three recorded attempts each (signoff/attempts, design failures 3.6 and 10.1 to 10.3). hq_anode (the anode rises 210 to 416 mV in the 3000 photoelectron event against 100 mV) and hq_linearity (up to 7.2 % against 5 %) stay open, because the overflow sink's drive saturates and charge waits on the sensor. The other item there is a probe that signoff cannot rename into the drawn core (tool). The range crossings were rerun on this design (doc/crossings.rst), and the gain step that one of them showed before the split supplies is gone. The planted faults triode_gate_to_vss (gain_span), dac_group_swapped (trim_monotonic), logic_last_comparison (logic_bench), energy_slice_swapped (hq_rising) and pair_drain_swapped (lvs of the core) were all caught.
+Six rows are not met and stand in `signoff/pending` with their figures. psrr (supply to differential output, 13.6 V/V at ss_cold against 0.1) and hq_loop (no phase margin at a steady 12 mA) are out of reach for this buffer after three recorded attempts each (signoff/attempts, design failures 3.6 and 10.1 to 10.3). hq_anode (the anode rises 200 to 435 mV in the 3000 photoelectron event against 100 mV), hq_linearity (up to 12.4 % against 5 %) and the overflow block's own overflow_sink (4.54 mA at ss_cold against 15 mA) stay open, because the overflow sink's drive saturates and charge waits on the sensor. recovery (5.77 mV at ss_cold against 5 mV, 3.61 mV before the leaves were drawn) moved out with the extraction of the overflow block, and the attempts that met it made hq_rest or hq_recovery fail (design failure 12.12). The other item there is a probe that signoff cannot rename into the drawn core (tool). The range crossings were last run before the leaves were drawn (doc/crossings.rst). The planted faults triode_gate_to_vss (gain_span), dac_group_swapped (trim_monotonic), logic_last_comparison (logic_bench), energy_slice_swapped (hq_rising), pair_drain_swapped (lvs of the core) and strongarm_input_crossed (lvs of the comparator) were all caught.
 
 ## 2 Use
 
@@ -78,7 +85,7 @@ The records that are too long for CI run outside it and rewrite their sections o
 | `make records-spread` | the logic's searched code over 1,000 offset draws around the model (about 10 minutes on 6 processes) |
 | `make crossings` | the shortest bench of each block at the range crossings, into the Range crossings record in doc/ |
 
-`make plots RUN=folder RUN_LABEL=text` redraws the datasheet's plots from a run folder of `signoff run` or `signoff sim`, `make layout-png` redraws the blocks' pictures, and `make gds` draws every block.
+`make plots RUN=folder RUN_LABEL=text` redraws the datasheet's plots from a run folder of `signoff run` or `signoff sim`, `make layout-png` redraws the blocks' pictures, `make gds` draws every block, and `make netlists` writes the netlists that the channel's benches simulate (signoff's extraction of each block, with its parallel fingers joined).
 
 ## 3 Layout of the repository
 
