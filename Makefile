@@ -11,7 +11,6 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL_VVP  := build/rtl/ennlux_sar.vvp
 DAC      := cells/ennlux_dac.spice
-CORE_GDS := build/gds/ennlux_core.gds
 BLOCKS   := $(basename $(notdir $(wildcard layout/ennlux_*.py)))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODEL    := build/model/ennlux_channel.osdi
