@@ -42,7 +42,9 @@ def sink_probe(text):
     """Sum of the drain currents that leave the anode through the sink's
     cascode, whose fingers are every transistor between the anode and kx.
     An extracted netlist names them anew and lists drain and source in
-    either order, so each is found by its nets and given its sign."""
+    either order, so each is found by its nets. ngspice gives a finger's
+    drain current in the direction it conducts, whichever net comes first,
+    so the fingers' currents add."""
     terms = []
     for card in cards(text, CELL):
         words = card.split()
@@ -52,11 +54,10 @@ def sink_probe(text):
         drain, source = words[1], words[3]
         if {drain, source} != {ANODE, CASCODE}:
             continue
-        sign = "+" if drain == ANODE else "-"
-        terms.append(f"{sign} @m.xdut.xov.{words[0].lower()}.m{model}[id]")
+        terms.append(f"@m.xdut.xov.{words[0].lower()}.m{model}[id]")
     if not terms:
         raise MeasurementError(f"no transistor between {ANODE} and {CASCODE} in {CELL}")
-    return " ".join(terms).lstrip("+ ")
+    return " + ".join(terms)
 
 
 def figures(log):

@@ -83,7 +83,7 @@ xrv     vr     vss           vss  sky130_fd_pr__res_high_po_1p41 l=26
 * Split tails of 100 uA with 9.6 kohm between them. Both sides' currents are
 * mirrored five times into ov, one sourcing and one sinking, so they cancel
 * at rest at every corner. xmth's 300 uA then holds ov near 0.15 V until
-* gsig has fallen below gdum by its share, and the sink leaks 0.13 uA at
+* gsig has fallen below gdum by its share, and the sink leaks 0.21 uA at
 * most at ff, 85 C (hq_rest, 12 samples). A lower threshold settles the
 * output faster after a 100-photoelectron event, but at 250 uA the sink
 * leaked 0.31 uA at rest in one ff_hot sample and at 200 uA it stayed on

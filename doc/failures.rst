@@ -677,3 +677,17 @@ wrote, run by hand with ngspice.
 
    The threshold stays at 300 uA, where recovery reads 5.77 mV at ss_cold
    with the joined netlists, and the row stands pending with that figure.
+
+12.13 Sink's rest current read low
+   ngspice gives a finger's drain current in the direction it conducts,
+   whichever of its nets the netlist lists first, but the rest bench gave
+   each cascode finger a sign from that order. Fingers listed the other way
+   round subtracted, so hq_rest read 2e-16 uA at ff_hot on the per-finger
+   netlist and 0.095 uA on the joined one, where the fingers' sum is 0.352
+   and 0.158 uA (nominal devices). The figures of 12.12 and of the CI runs
+   of commits 8d9392c to cc9dddd were read that way. The fingers' currents
+   now add, and hq_rest reads 0.212 uA at most over 12 samples at ff_hot
+   on the joined netlist (run HR). The two netlists differ by tens of uV at
+   gsig against gdum, which moves ov by 27 mV and the sink's leakage by
+   about two times, so the row holds with less margin than it shows.
+

@@ -36,10 +36,10 @@ C0 in kx 2e-15
 """
 
 
-def test_sink_probe_takes_every_cascode_finger_with_its_sign():
+def test_sink_probe_adds_every_cascode_finger_in_either_order():
     probe = hq_rest.sink_probe(NETLIST)
-    assert probe == (f"@m.xdut.xov.x0.m{NFET}[id] - @m.xdut.xov.x1.m{NFET}[id] "
-                     f"- @m.xdut.xov.x4.m{NFET}[id]")
+    assert probe == (f"@m.xdut.xov.x0.m{NFET}[id] + @m.xdut.xov.x1.m{NFET}[id] "
+                     f"+ @m.xdut.xov.x4.m{NFET}[id]")
 
 
 def test_sink_probe_of_schematic_names():

@@ -42,7 +42,7 @@ The datasheet in doc/ gives the ports, the sequence, the performance over corner
 | hq_rising (project row) | at least 0 mV | 1.66 mV (ss_hot) | hq | extracted channel |
 | hq_anode (project row) | at most 100 mV | 435 mV (ss_cold) | hq, unmet | extracted channel |
 | hq_recovery, hq_recovery_shift (project rows) | at most 10 %, at most 5 mV | 3.03 % (tt), 1.83 mV (tt) | hq | extracted channel |
-| hq_rest (project row) | at most 0.3 uA | 0.126 uA (ff_hot) | hq_rest, 12 samples | extracted channel |
+| hq_rest (project row) | at most 0.3 uA | 0.212 uA (ff_hot), from `signoff sim` after the probe fix of design failure 12.13 | hq_rest, 12 samples | extracted channel |
 | hq_loop (project row) | at least 60 deg | no value | hq_loop, out of reach | extracted channel |
 | model_peak | at most 10 % | 4.31 % (ff_hot) | model against transistors | model, extracted channel |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | logic, RTL around the model | RTL and model |
